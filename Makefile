@@ -1,0 +1,48 @@
+# negpump build and benches
+
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM     := xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlist --tcl 'set undo_type memory; set top_is_subckt 1'
+CELLS      := lvlshift clkgen driver stage passdev erroramp divider pulldown
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CONFIG     := signoff/negpump.toml
+PYTHON     ?= python3
+
+.NOTPARALLEL:
+.PHONY: all netlist saves tran check test signoff clean
+
+all: netlist saves
+
+netlist: $(NETLISTS)
+
+# xschem exits non-zero on unconnected pins but still writes a netlist
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) $< || { rm -f $@; echo "xschem failed on $<"; exit 1; }
+	@test -s $@
+
+build/netlist/all.spice: $(NETLISTS)
+	cat $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) > $@
+
+# node list for the stress figures, from the flattened top level
+saves: build/stress/saves.inc
+
+build/stress/saves.inc: build/netlist/all.spice spice/pumpcore.spice spice/negpump.spice benches/stress_saves.sp benches/stress.py
+	@mkdir -p build/stress
+	@rm -f build/stress/listing.txt
+	ngspice -b benches/stress_saves.sp > build/stress/listing.log 2>&1 || { cat build/stress/listing.log; exit 1; }
+	$(PYTHON) benches/stress.py --listing build/stress/listing.txt --saves > $@.tmp
+	mv $@.tmp $@
+
+tran: netlist saves
+	signoff sim $(CONFIG) tran --corner tt --at iload=5e-5
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist saves test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

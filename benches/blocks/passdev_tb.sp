@@ -1,0 +1,49 @@
+* passdev testbench
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/netlist/passdev.spice
+.include build/netlist/erroramp.spice
+.temp 27
+.param vdd=3.3 vref=1.2
+
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+vgate0 gate0 0 0
+
+* drop at 300 uA and current fully on, gate at 0 V
+vdd1 vdd1 0 {vdd}
+vrun1 run1 0 {vdd}
+x1 vdd1 pump1 gate0 run1 0 vref 0 passdev
+iload1 pump1 0 300u
+vdd2 vdd2 0 {vdd}
+x2 vdd2 pump2 gate0 run1 0 vref 0 passdev
+vpump2 pump2 0 1.9
+
+* clamp with no load: fb rises as after a lost clock, so the amplifier pulls the gate low
+vrun run 0 pwl(0 0 0.5u 0 0.51u {vdd} 25u {vdd} 25.01u 0)
+vrunb runb 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 25u 0 25.01u {vdd})
+vfb fb 0 pwl(0 -0.3 5u -0.3 10u 0.3)
+x3 vdd pump3 pg3 run runb vref 0 passdev
+x5 0 fb pg3 vdd 0 erroramp
+
+.control
+set num_threads=1
+save vdd vdd1 pump1 pump2 pump3 pg3 i(vdd1) i(vpump2)
+op
+let drop_300u_v = v(vdd1) - v(pump1)
+let full_on_ma = abs(1e3 * i(vpump2))
+echo "drop_300u_v = $&drop_300u_v"
+echo "full_on_ma = $&full_on_ma"
+
+tran 5n 30u
+meas tran clamp_peak_v max v(pump3) from=0.5u to=25u
+meas tran clamp_v avg v(pump3) from=20u to=25u
+meas tran pg_run_v avg v(pg3) from=20u to=25u
+meas tran pump_off_v find v(pump3) at=30u
+meas tran pg_off_v find v(pg3) at=30u
+echo "clamp_peak_v = $&clamp_peak_v"
+echo "clamp_v = $&clamp_v"
+echo "pg_clamped_v = $&pg_run_v"
+echo "pump_off_v = $&pump_off_v"
+echo "pg_off_v = $&pg_off_v"
+.endc
+.end

@@ -1,0 +1,42 @@
+negpump loop gain by tone injection in series with FB
+
+.include spice/pumpcore.spice
+.include spice/negpump.spice
+
+* supplies and reference through source impedances
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvccd vccd_src 0 {vccd}
+rvccd vccd_src vccd 10
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* 10 MHz clock and enable at VCCD levels, 50 Ohm, 1 ns edges
+vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 1u 0 1.001u {vccd})
+ren en_src en 50
+
+xdut vdd vccd 0 clk en vref vout fbdiv fbamp negpump_split
+
+* tones on a 50 kHz grid, in series between the divider tap and the amplifier,
+* running from the start; the analysis window is 25 to 45 us
+vt1 fbamp t1 sin(0 3m 50k)
+vt2 t1 t2 sin(0 3m 100k)
+vt3 t2 t3 sin(0 3m 150k)
+vt4 t3 t4 sin(0 3m 250k)
+vt5 t4 t5 sin(0 3m 400k)
+vt6 t5 fbdiv sin(0 3m 700k)
+
+* rail
+crail vout 0 200p
+iload 0 vout {iload}
+
+.save v(fbamp) v(fbdiv) v(vout)
+
+.control
+set num_threads=1
+tran 1n 45u
+write loop.raw v(fbamp) v(fbdiv) v(vout)
+.endc
+.end

@@ -1,0 +1,33 @@
+negpump regulation offset: amplifier, divider and pass device, DC
+
+* VOUT swept by the bench; the trip point is where VPUMP crosses 1.8 V
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
+vrun run 0 {vdd}
+vrunb runb 0 0
+vout vout 0 -5
+ipump vpump 0 250u
+
+xamp 0 fb pg vdd 0 erroramp
+xdiv vref j fb vout runb 0 divider
+xpass vdd vpump pg run runb vref 0 passdev
+
+.control
+set num_threads=1
+* a failed measure leaves the positive start value, so nothing is printed
+let trip = 1
+let trip0 = 1
+dc vout -5.4 -4.6 0.5m
+meas dc trip when v(vpump)=1.8 cross=1
+
+alterparam mc_mm_switch=0
+reset
+dc vout -5.4 -4.6 0.5m
+meas dc trip0 when v(vpump)=1.8 cross=1
+
+if trip < 0 & trip0 < 0
+  let offset_mv = 1000 * abs(trip - trip0)
+  echo "offset_mv = $&offset_mv"
+end
+.endc
+.end

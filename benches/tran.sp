@@ -1,0 +1,65 @@
+negpump transient: enable, regulation window, disable
+
+.include spice/pumpcore.spice
+.include spice/negpump.spice
+.include build/stress/saves.inc
+
+* supplies and reference through source impedances
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvccd vccd_src 0 {vccd}
+rvccd vccd_src vccd 10
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* 10 MHz clock and enable at VCCD levels, 50 Ohm, 1 ns edges
+vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 1u 0 1.001u {vccd} 25u {vccd} 25.001u 0)
+ren en_src en 50
+
+xdut vdd vccd 0 clk en vref vout negpump
+
+* rail
+crail vout 0 200p
+iload 0 vout {iload}
+
+.csparam iload={iload}
+.save v(vout) v(vdd_src) v(vccd_src) v(vref_src) i(vvdd) i(vvccd) i(vvref)
+
+.control
+set num_threads=1
+listing e > listing.txt
+tran 1n 30u
+write stress.raw
+
+* steady window, ten clock periods before disable
+let pdd = -v(vdd_src) * i(vvdd)
+let pccd = -v(vccd_src) * i(vvccd)
+let pref = -v(vref_src) * i(vvref)
+meas tran vout_v avg v(vout) from=24u to=25u
+meas tran vmax max v(vout) from=24u to=25u
+meas tran vmin min v(vout) from=24u to=25u
+meas tran idd avg i(vvdd) from=24u to=25u
+meas tran iccd avg i(vvccd) from=24u to=25u
+meas tran pin_dd avg pdd from=24u to=25u
+meas tran pin_ccd avg pccd from=24u to=25u
+meas tran pin_ref avg pref from=24u to=25u
+
+* last time outside 2 % of the final value, before the window
+let band = abs(v(vout) - vout_v) - 0.02 * abs(vout_v)
+meas tran tsettle when band=0 cross=last from=1u to=24u
+
+let vout_error_mv = 1000 * abs(vout_v + 5.0)
+let ripple_mv = 1000 * (vmax - vmin)
+let startup_us = (tsettle - 1.001e-6) * 1e6
+let efficiency_pct = 100 * (-vout_v * iload) / (pin_dd + pin_ccd + pin_ref)
+let supply_ua = -(idd + iccd) * 1e6
+echo "vout_v = $&vout_v"
+echo "vout_error_mv = $&vout_error_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "startup_us = $&startup_us"
+echo "efficiency_pct = $&efficiency_pct"
+echo "supply_ua = $&supply_ua"
+.endc
+.end

@@ -1,0 +1,30 @@
+* negpump top level
+
+.subckt negpump VDD VCCD GND CLK EN VREF VOUT
+xloop VDD VCCD GND CLK EN VREF VOUT fb fb negpump_split
+.ends negpump
+
+* the same circuit with the feedback node in two halves: FBDIV from the divider
+* tap, FBAMP into the amplifier, so that a bench can break the loop there
+.subckt negpump_split VDD VCCD GND CLK EN VREF VOUT FBDIV FBAMP
+
+* input level shifters
+xlsclk CLK clkh clkhb VCCD VDD GND lvlshift
+xlsen EN enh enhb VCCD VDD GND lvlshift
+
+* four-phase clock, enable and clock-loss gating
+xclk clkh enh pa pb s1 s2 run runb VDD GND clkgen
+
+* pump core
+xcore pa pb s1 s2 vpump VOUT GND pumpcore
+
+* regulation
+xpass VDD vpump pg run runb VREF GND passdev
+xamp GND FBAMP pg VDD GND erroramp
+xdiv VREF j FBDIV VOUT runb GND divider
+xpd VOUT run runb VDD GND pulldown
+
+* output capacitor, 56 x 1.8 pF, bottom plate on GND
+xcout VOUT GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=56 m=56
+
+.ends negpump_split

@@ -1,0 +1,407 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -1000 0 0 {name=p_inp lab=INP}
+C {ipin.sym} -200 -960 0 0 {name=p_inm lab=INM}
+C {opin.sym} -200 -920 0 0 {name=p_out lab=OUT}
+C {iopin.sym} -200 -880 0 0 {name=p_vdd lab=VDD}
+C {iopin.sym} -200 -840 0 0 {name=p_gnd lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 -1030 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 180 -1000 0 0 {name=l3 sig_type=std_logic lab=GND}
+T {0.35/100: 100k unit, 1.2M sets 2 uA} 140 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 -1000 0 0 {name=R2
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 -1030 0 1 {name=l4 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 520 -970 0 1 {name=l5 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 500 -1000 0 0 {name=l6 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 840 -1000 0 0 {name=R3
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 840 -1030 0 1 {name=l7 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 840 -970 0 1 {name=l8 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 820 -1000 0 0 {name=l9 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -1000 0 0 {name=R4
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -1030 0 1 {name=l10 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 1160 -970 0 1 {name=l11 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 1140 -1000 0 0 {name=l12 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1480 -1000 0 0 {name=R5
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 -1030 0 1 {name=l13 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 1480 -970 0 1 {name=l14 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 1460 -1000 0 0 {name=l15 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1800 -1000 0 0 {name=R6
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 -1030 0 1 {name=l16 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 1800 -970 0 1 {name=l17 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 1780 -1000 0 0 {name=l18 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 -800 0 0 {name=R7
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 -830 0 1 {name=l19 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 200 -770 0 1 {name=l20 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 180 -800 0 0 {name=l21 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 520 -800 0 0 {name=R8
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 -830 0 1 {name=l22 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 520 -770 0 1 {name=l23 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 500 -800 0 0 {name=l24 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 840 -800 0 0 {name=R9
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 840 -830 0 1 {name=l25 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 840 -770 0 1 {name=l26 sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 820 -800 0 0 {name=l27 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -800 0 0 {name=R10
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -830 0 1 {name=l28 sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 1160 -770 0 1 {name=l29 sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 1140 -800 0 0 {name=l30 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1480 -800 0 0 {name=R11
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 -830 0 1 {name=l31 sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 1480 -770 0 1 {name=l32 sig_type=std_logic lab=rb11}
+C {lab_pin.sym} 1460 -800 0 0 {name=l33 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1800 -800 0 0 {name=R12
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 -830 0 1 {name=l34 sig_type=std_logic lab=rb11}
+C {lab_pin.sym} 1800 -770 0 1 {name=l35 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1780 -800 0 0 {name=l36 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=M10
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -630 0 1 {name=l37 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 180 -600 0 0 {name=l38 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 220 -570 0 1 {name=l39 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 -600 0 1 {name=l40 sig_type=std_logic lab=GND}
+T {2/4: bias diode, 2 uA} 140 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -600 0 0 {name=M11
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 -630 0 1 {name=l41 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 500 -600 0 0 {name=l42 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 540 -570 0 1 {name=l43 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 540 -600 0 1 {name=l44 sig_type=std_logic lab=GND}
+T {2/4: 1:1 into the pmos diode} 460 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -600 0 0 {name=M12
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -570 0 1 {name=l45 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 820 -600 0 0 {name=l46 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 860 -630 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -600 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {4/4: pmos bias diode} 780 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -600 0 0 {name=M13
+L=4
+W=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -570 0 1 {name=l49 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1140 -600 0 0 {name=l50 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1180 -630 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {4/4 x2: 4 uA tail} 1100 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -600 0 0 {name=M1
+L=3.5
+W=13
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -570 0 1 {name=l53 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1460 -600 0 0 {name=l54 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1500 -630 0 1 {name=l55 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1500 -600 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {13/3.5: 45 um2 for offset, gm near 10 uS} 1420 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M2
+L=3.5
+W=13
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -570 0 1 {name=l57 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1780 -600 0 0 {name=l58 sig_type=std_logic lab=INM}
+C {lab_pin.sym} 1820 -630 0 1 {name=l59 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1820 -600 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {13/3.5: matches M1} 1740 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -400 0 0 {name=M3
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -430 0 1 {name=l61 sig_type=std_logic lab=x}
+C {lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=y}
+C {lab_pin.sym} 220 -370 0 1 {name=l63 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=GND}
+T {2/8: long for first-stage gain} 140 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -400 0 0 {name=M4
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 -430 0 1 {name=l65 sig_type=std_logic lab=y}
+C {lab_pin.sym} 500 -400 0 0 {name=l66 sig_type=std_logic lab=y}
+C {lab_pin.sym} 540 -370 0 1 {name=l67 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 540 -400 0 1 {name=l68 sig_type=std_logic lab=GND}
+T {2/8: mirror diode} 460 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 -400 0 0 {name=M6
+L=4
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -430 0 1 {name=l69 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 820 -400 0 0 {name=l70 sig_type=std_logic lab=x}
+C {lab_pin.sym} 860 -370 0 1 {name=l71 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 860 -400 0 1 {name=l72 sig_type=std_logic lab=GND}
+T {5/4: 5 times M4, 10 uA} 780 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -400 0 0 {name=M8
+L=4
+W=2
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -430 0 1 {name=l73 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1140 -400 0 0 {name=l74 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1180 -370 0 1 {name=l75 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1180 -400 0 1 {name=l76 sig_type=std_logic lab=GND}
+T {2/4 x10: caps the sink at 20 uA} 1100 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -400 0 0 {name=M7
+L=4
+W=4
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -370 0 1 {name=l77 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1460 -400 0 0 {name=l78 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1500 -430 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 -400 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {4/4 x5: 10 uA pull-up} 1420 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -400 0 0 {name=M14
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -370 0 1 {name=l81 sig_type=std_logic lab=lim}
+C {lab_pin.sym} 1780 -400 0 0 {name=l82 sig_type=std_logic lab=lim}
+C {lab_pin.sym} 1820 -430 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -400 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {4/0.5: one pmos threshold} 1740 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=M15
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -170 0 1 {name=l85 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 180 -200 0 0 {name=l86 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 220 -230 0 1 {name=l87 sig_type=std_logic lab=lim}
+C {lab_pin.sym} 220 -200 0 1 {name=l88 sig_type=std_logic lab=lim}
+T {4/0.5: own n-well, stops OUT near VDD - 2 V} 140 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 -200 0 0 {name=R13
+W=0.35
+L=95
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 -230 0 1 {name=l89 sig_type=std_logic lab=x}
+C {lab_pin.sym} 520 -170 0 1 {name=l90 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 500 -200 0 0 {name=l91 sig_type=std_logic lab=GND}
+T {0.35/95: rz, 3 units for 290k} 460 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 -200 0 0 {name=R14
+W=0.35
+L=95
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 840 -230 0 1 {name=l92 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 840 -170 0 1 {name=l93 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 820 -200 0 0 {name=l94 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -200 0 0 {name=R15
+W=0.35
+L=95
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -230 0 1 {name=l95 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1160 -170 0 1 {name=l96 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1140 -200 0 0 {name=l97 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -200 0 0 {name=C1 model=cap_mim_m3_1 W=77 L=77 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1480 -230 0 1 {name=l98 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1480 -170 0 1 {name=l99 sig_type=std_logic lab=z}
+T {77x77: cc 12 pF, zero near 45 kHz} 1420 -155 0 0 0.2 0.2 {}
+C {capa.sym} 1800 -200 0 0 {name=cw1
+m=1
+value=0.24p
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1800 -230 0 1 {name=l100 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1800 -170 0 1 {name=l101 sig_type=std_logic lab=GND}
+T {wire load, 2 % of C1 bottom plate} 1740 -155 0 0 0.2 0.2 {}

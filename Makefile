@@ -31,7 +31,7 @@ saves: build/stress/saves.inc
 build/stress/saves.inc: build/netlist/all.spice spice/pumpcore.spice spice/negpump.spice benches/stress_saves.sp benches/stress.py
 	@mkdir -p build/stress
 	@rm -f build/stress/listing.txt
-	ngspice -b benches/stress_saves.sp > build/stress/listing.log 2>&1 || { cat build/stress/listing.log; exit 1; }
+	ngspice -n benches/stress_saves.sp < /dev/null > build/stress/listing.log 2>&1 || { cat build/stress/listing.log; exit 1; }
 	$(PYTHON) benches/stress.py --listing build/stress/listing.txt --saves > $@.tmp
 	mv $@.tmp $@
 

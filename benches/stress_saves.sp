@@ -12,5 +12,6 @@ xdut vdd vccd 0 clk en vref vout negpump
 
 .control
 listing e > build/stress/listing.txt
+quit
 .endc
 .end

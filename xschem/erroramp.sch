@@ -177,9 +177,9 @@ C {lab_pin.sym} 860 -600 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {4/4: pmos bias diode} 780 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -600 0 0 {name=M13
 L=4
-W=4
+W=2
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -189,90 +189,132 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -570 0 1 {name=l49 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1180 -570 0 1 {name=l49 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1140 -600 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1180 -630 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {4/4 x2: 4 uA tail} 1100 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -600 0 0 {name=M1
-L=3.5
-W=13
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 -570 0 1 {name=l53 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1460 -600 0 0 {name=l54 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1500 -630 0 1 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1500 -600 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {13/3.5: 45 um2 for offset, gm near 10 uS} 1420 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M2
-L=3.5
-W=13
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -570 0 1 {name=l57 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1780 -600 0 0 {name=l58 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 1820 -630 0 1 {name=l59 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1820 -600 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {13/3.5: matches M1} 1740 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -400 0 0 {name=M3
-L=8
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -430 0 1 {name=l61 sig_type=std_logic lab=x}
-C {lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=y}
-C {lab_pin.sym} 220 -370 0 1 {name=l63 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=GND}
-T {2/8: long for first-stage gain} 140 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -400 0 0 {name=M4
-L=8
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 540 -430 0 1 {name=l65 sig_type=std_logic lab=y}
-C {lab_pin.sym} 500 -400 0 0 {name=l66 sig_type=std_logic lab=y}
-C {lab_pin.sym} 540 -370 0 1 {name=l67 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 540 -400 0 1 {name=l68 sig_type=std_logic lab=GND}
-T {2/8: mirror diode} 460 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 -400 0 0 {name=M6
+T {2/4: 1 uA, own source for the degeneration} 1100 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -600 0 0 {name=M16
 L=4
-W=5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -570 0 1 {name=l53 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1460 -600 0 0 {name=l54 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1500 -630 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 -600 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {2/4: matches M13} 1420 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M1
+L=1.5
+W=32
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -570 0 1 {name=l57 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1780 -600 0 0 {name=l58 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1820 -630 0 1 {name=l59 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1820 -600 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {32/1.5 nf=2: 48 um2, near weak inversion for gm} 1740 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=M2
+L=1.5
+W=32
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -370 0 1 {name=l61 sig_type=std_logic lab=y}
+C {lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=INM}
+C {lab_pin.sym} 220 -430 0 1 {name=l63 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {32/1.5 nf=2: matches M1} 140 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 -400 0 0 {name=R16
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 520 -370 0 1 {name=l66 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 500 -400 0 0 {name=l67 sig_type=std_logic lab=GND}
+T {rd, 4 units: low-frequency gm cut about 6 times} 460 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 -400 0 0 {name=R17
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 840 -430 0 1 {name=l68 sig_type=std_logic lab=rd1}
+C {lab_pin.sym} 840 -370 0 1 {name=l69 sig_type=std_logic lab=rd2}
+C {lab_pin.sym} 820 -400 0 0 {name=l70 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -400 0 0 {name=R18
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -430 0 1 {name=l71 sig_type=std_logic lab=rd2}
+C {lab_pin.sym} 1160 -370 0 1 {name=l72 sig_type=std_logic lab=rd3}
+C {lab_pin.sym} 1140 -400 0 0 {name=l73 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1480 -400 0 0 {name=R19
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 -430 0 1 {name=l74 sig_type=std_logic lab=rd3}
+C {lab_pin.sym} 1480 -370 0 1 {name=l75 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1460 -400 0 0 {name=l76 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C2 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -430 0 1 {name=l77 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1800 -370 0 1 {name=l78 sig_type=std_logic lab=tb}
+T {48x48: with C3 9.2 pF, lead zero near 45 kHz} 1740 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C3 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -230 0 1 {name=l79 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 200 -170 0 1 {name=l80 sig_type=std_logic lab=ta}
+T {48x48: turned over, so both tails see a bottom plate} 140 -155 0 0 0.2 0.2 {}
+C {capa.sym} 520 -200 0 0 {name=cw2
+m=1
+value=0.09p
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 520 -230 0 1 {name=l81 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 520 -170 0 1 {name=l82 sig_type=std_logic lab=GND}
+T {wire load, 2 % of a bottom plate} 460 -155 0 0 0.2 0.2 {}
+C {capa.sym} 840 -200 0 0 {name=cw3
+m=1
+value=0.09p
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 840 -230 0 1 {name=l83 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 840 -170 0 1 {name=l84 sig_type=std_logic lab=GND}
+T {wire load, 2 % of a bottom plate} 780 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -200 0 0 {name=M3
+L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -284,12 +326,50 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -430 0 1 {name=l69 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 820 -400 0 0 {name=l70 sig_type=std_logic lab=x}
-C {lab_pin.sym} 860 -370 0 1 {name=l71 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 860 -400 0 1 {name=l72 sig_type=std_logic lab=GND}
-T {5/4: 5 times M4, 10 uA} 780 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -400 0 0 {name=M8
+C {lab_pin.sym} 1180 -230 0 1 {name=l85 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1140 -200 0 0 {name=l86 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1180 -170 0 1 {name=l87 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1180 -200 0 1 {name=l88 sig_type=std_logic lab=GND}
+T {2/8: long for first-stage gain} 1100 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 -200 0 0 {name=M4
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -230 0 1 {name=l89 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1460 -200 0 0 {name=l90 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1500 -170 0 1 {name=l91 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1500 -200 0 1 {name=l92 sig_type=std_logic lab=GND}
+T {2/8: mirror diode} 1420 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -200 0 0 {name=M6
+L=4
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -230 0 1 {name=l93 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1780 -200 0 0 {name=l94 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1820 -170 0 1 {name=l95 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1820 -200 0 1 {name=l96 sig_type=std_logic lab=GND}
+T {10/4 nf=2: ten times M4 at 10 uA, no systematic offset} 1740 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M8
 L=4
 W=2
 nf=1
@@ -303,12 +383,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -430 0 1 {name=l73 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1140 -400 0 0 {name=l74 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1180 -370 0 1 {name=l75 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1180 -400 0 1 {name=l76 sig_type=std_logic lab=GND}
-T {2/4 x10: caps the sink at 20 uA} 1100 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -400 0 0 {name=M7
+C {lab_pin.sym} 220 -30 0 1 {name=l97 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 180 0 0 0 {name=l98 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 220 30 0 1 {name=l99 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 0 0 1 {name=l100 sig_type=std_logic lab=GND}
+T {2/4 x10: caps the sink at 20 uA} 140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=M7
 L=4
 W=4
 nf=1
@@ -322,12 +402,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -370 0 1 {name=l77 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1460 -400 0 0 {name=l78 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1500 -430 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -400 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {4/4 x5: 10 uA pull-up} 1420 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -400 0 0 {name=M14
+C {lab_pin.sym} 540 30 0 1 {name=l101 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 500 0 0 0 {name=l102 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 540 -30 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 0 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {4/4 x5: 10 uA pull-up} 460 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M14
 L=0.5
 W=4
 nf=1
@@ -341,12 +421,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -370 0 1 {name=l81 sig_type=std_logic lab=lim}
-C {lab_pin.sym} 1780 -400 0 0 {name=l82 sig_type=std_logic lab=lim}
-C {lab_pin.sym} 1820 -430 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 -400 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {4/0.5: one pmos threshold} 1740 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=M15
+C {lab_pin.sym} 860 30 0 1 {name=l105 sig_type=std_logic lab=lim}
+C {lab_pin.sym} 820 0 0 0 {name=l106 sig_type=std_logic lab=lim}
+C {lab_pin.sym} 860 -30 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 0 0 1 {name=l108 sig_type=std_logic lab=VDD}
+T {4/0.5: one pmos threshold} 780 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 0 {name=M15
 L=0.5
 W=4
 nf=1
@@ -360,48 +440,57 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -170 0 1 {name=l85 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 180 -200 0 0 {name=l86 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 220 -230 0 1 {name=l87 sig_type=std_logic lab=lim}
-C {lab_pin.sym} 220 -200 0 1 {name=l88 sig_type=std_logic lab=lim}
-T {4/0.5: own n-well, stops OUT near VDD - 2 V} 140 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 -200 0 0 {name=R13
+C {lab_pin.sym} 1180 30 0 1 {name=l109 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1140 0 0 0 {name=l110 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1180 -30 0 1 {name=l111 sig_type=std_logic lab=lim}
+C {lab_pin.sym} 1180 0 0 1 {name=l112 sig_type=std_logic lab=lim}
+T {4/0.5: own n-well, stops OUT near VDD - 2 V} 1100 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 0 0 0 {name=R13
 W=0.35
-L=95
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 -230 0 1 {name=l89 sig_type=std_logic lab=x}
-C {lab_pin.sym} 520 -170 0 1 {name=l90 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 500 -200 0 0 {name=l91 sig_type=std_logic lab=GND}
-T {0.35/95: rz, 3 units for 290k} 460 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 -200 0 0 {name=R14
+C {lab_pin.sym} 1480 -30 0 1 {name=l113 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1480 30 0 1 {name=l114 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1460 0 0 0 {name=l115 sig_type=std_logic lab=GND}
+T {rz, 4 units of 0.35/110: flat gain above the Miller zero} 1420 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R14
 W=0.35
-L=95
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 -230 0 1 {name=l92 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 840 -170 0 1 {name=l93 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 820 -200 0 0 {name=l94 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1160 -200 0 0 {name=R15
+C {lab_pin.sym} 1800 -30 0 1 {name=l116 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1800 30 0 1 {name=l117 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1780 0 0 0 {name=l118 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R15
 W=0.35
-L=95
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1160 -230 0 1 {name=l95 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 1160 -170 0 1 {name=l96 sig_type=std_logic lab=z}
-C {lab_pin.sym} 1140 -200 0 0 {name=l97 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -200 0 0 {name=C1 model=cap_mim_m3_1 W=77 L=77 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1480 -230 0 1 {name=l98 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1480 -170 0 1 {name=l99 sig_type=std_logic lab=z}
-T {77x77: cc 12 pF, zero near 45 kHz} 1420 -155 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -200 0 0 {name=cw1
+C {lab_pin.sym} 200 170 0 1 {name=l119 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 200 230 0 1 {name=l120 sig_type=std_logic lab=z3}
+C {lab_pin.sym} 180 200 0 0 {name=l121 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 520 200 0 0 {name=R20
+W=0.35
+L=110
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 170 0 1 {name=l122 sig_type=std_logic lab=z3}
+C {lab_pin.sym} 520 230 0 1 {name=l123 sig_type=std_logic lab=z}
+C {lab_pin.sym} 500 200 0 0 {name=l124 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=C1 model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 170 0 1 {name=l125 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 840 230 0 1 {name=l126 sig_type=std_logic lab=z}
+T {72x72: cc 10.4 pF, zero near 35 kHz with rz} 780 245 0 0 0.2 0.2 {}
+C {capa.sym} 1160 200 0 0 {name=cw1
 m=1
-value=0.24p
+value=0.21p
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -230 0 1 {name=l100 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1800 -170 0 1 {name=l101 sig_type=std_logic lab=GND}
-T {wire load, 2 % of C1 bottom plate} 1740 -155 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 170 0 1 {name=l127 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1160 230 0 1 {name=l128 sig_type=std_logic lab=GND}
+T {wire load, 2 % of C1 bottom plate} 1100 245 0 0 0.2 0.2 {}

@@ -65,25 +65,6 @@ echo "phase_150k_deg = $&phase_150k"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_ugf_deg = $&phase_ugf"
 
-* loop estimate: pump plant gm_pass * 0.58 / (s * 2.9 nF)
-let f = frequency
-let loop_1ms = gain * 1m * 0.58 / (2 * pi * f * 2.9n)
-let loop_3ms = gain * 3m * 0.58 / (2 * pi * f * 2.9n)
-let loop_1ms_db = db(loop_1ms)
-let loop_3ms_db = db(loop_3ms)
-meas ac cross_1ms when loop_1ms_db=0 fall=last
-meas ac cross_3ms when loop_3ms_db=0 fall=last
-meas ac ph_1ms find phase_deg at=cross_1ms
-meas ac ph_3ms find phase_deg at=cross_3ms
-let crossover_1ms_khz = cross_1ms / 1e3
-let crossover_3ms_khz = cross_3ms / 1e3
-let margin_1ms_deg = 90 + ph_1ms
-let margin_3ms_deg = 90 + ph_3ms
-echo "crossover_1ms_khz = $&crossover_1ms_khz"
-echo "margin_1ms_deg = $&margin_1ms_deg"
-echo "crossover_3ms_khz = $&crossover_3ms_khz"
-echo "margin_3ms_deg = $&margin_3ms_deg"
-
 tran 5n 6u
 meas tran low_level avg v(outlow) from=1.5u to=2u
 meas tran high_level avg v(outlow) from=5.5u to=6u

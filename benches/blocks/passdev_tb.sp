@@ -18,9 +18,10 @@ vdd2 vdd2 0 {vdd}
 x2 vdd2 pump2 gate0 run1 0 vref 0 passdev
 vpump2 pump2 0 1.9
 
-* clamp with no load: fb rises as after a lost clock, so the amplifier pulls the gate low
-vrun run 0 pwl(0 0 0.5u 0 0.51u {vdd} 25u {vdd} 25.01u 0)
-vrunb runb 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 25u 0 25.01u {vdd})
+* clamp with no load: fb rises as after a lost clock, so the amplifier pulls the gate low;
+* the amplifier slews at about 0.2 V/us, so the clamp is read 20 us after the ramp
+vrun run 0 pwl(0 0 0.5u 0 0.51u {vdd} 35u {vdd} 35.01u 0)
+vrunb runb 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 35u 0 35.01u {vdd})
 vfb fb 0 pwl(0 -0.3 5u -0.3 10u 0.3)
 x3 vdd pump3 pg3 run runb vref 0 passdev
 x5 0 fb pg3 vdd 0 erroramp
@@ -34,12 +35,12 @@ let full_on_ma = abs(1e3 * i(vpump2))
 echo "drop_300u_v = $&drop_300u_v"
 echo "full_on_ma = $&full_on_ma"
 
-tran 5n 30u
-meas tran clamp_peak_v max v(pump3) from=0.5u to=25u
-meas tran clamp_v avg v(pump3) from=20u to=25u
-meas tran pg_run_v avg v(pg3) from=20u to=25u
-meas tran pump_off_v find v(pump3) at=30u
-meas tran pg_off_v find v(pg3) at=30u
+tran 5n 40u
+meas tran clamp_peak_v max v(pump3) from=0.5u to=35u
+meas tran clamp_v avg v(pump3) from=30u to=35u
+meas tran pg_run_v avg v(pg3) from=30u to=35u
+meas tran pump_off_v find v(pump3) at=40u
+meas tran pg_off_v find v(pg3) at=40u
 echo "clamp_peak_v = $&clamp_peak_v"
 echo "clamp_v = $&clamp_v"
 echo "pg_clamped_v = $&pg_run_v"

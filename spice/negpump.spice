@@ -16,13 +16,13 @@ xlsen EN enh enhb VCCD VDD GND lvlshift
 xclk clkh enh pa pb s1 s2 run runb VDD GND clkgen
 
 * pump core
-xcore pa pb s1 s2 vpump VOUT GND pumpcore
+xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 
 * regulation
 xpass VDD vpump pg run runb VREF GND passdev
 xamp GND FBAMP pg VDD GND erroramp
 xdiv VREF j FBDIV VOUT runb GND divider
-xpd VOUT run runb VDD GND pulldown
+xpd VOUT hold vpump run runb VDD GND pulldown
 
 * output capacitor, 56 x 1.8 pF, bottom plate on GND
 xcout VOUT GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=56 m=56

@@ -5,14 +5,17 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 -1000 0 0 {name=p_vout lab=VOUT}
-C {ipin.sym} -200 -960 0 0 {name=p_run lab=RUN}
-C {ipin.sym} -200 -920 0 0 {name=p_runb lab=RUNB}
-C {iopin.sym} -200 -880 0 0 {name=p_vdd lab=VDD}
-C {iopin.sym} -200 -840 0 0 {name=p_gnd lab=GND}
+C {opin.sym} -200 -960 0 0 {name=p_hold lab=HOLD}
+C {opin.sym} -200 -920 0 0 {name=p_go lab=GO}
+C {ipin.sym} -200 -880 0 0 {name=p_vpump lab=VPUMP}
+C {ipin.sym} -200 -840 0 0 {name=p_run lab=RUN}
+C {ipin.sym} -200 -800 0 0 {name=p_runb lab=RUNB}
+C {iopin.sym} -200 -760 0 0 {name=p_vdd lab=VDD}
+C {iopin.sym} -200 -720 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1000 0 0 {name=M1
-L=0.5
-W=10
-nf=2
+L=1
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -24,20 +27,58 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -1030 0 1 {name=l1 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 180 -1000 0 0 {name=l2 sig_type=std_logic lab=g}
+C {lab_pin.sym} 180 -1000 0 0 {name=l2 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 220 -970 0 1 {name=l3 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 220 -1000 0 1 {name=l4 sig_type=std_logic lab=VOUT}
-T {10/0.5 nf=2: 0.4 kohm at 2.5 V gate, ss_cold} 140 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 520 -1000 0 0 {name=D1
+T {20/1 nf=4: 50 uA at 12 mV with a 2.2 V gate (ss, -40 C, 2.5 V), 300 pF discharged in 0.8 us at 125 C and 2.5 V. L=1 keeps it below 1 nA at 125 C} 140 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 680 -1000 0 0 {name=D1
 model=model__parasitic__diode_pw2dn
-area=200
-perim=60
+area=0.01
+perim=52
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -1030 0 1 {name=l5 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 520 -970 0 1 {name=l6 sig_type=std_logic lab=GND}
-T {M1 p-well on its deep n-well} 460 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -1000 0 0 {name=M2
+C {lab_pin.sym} 680 -1030 0 1 {name=l5 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 680 -970 0 1 {name=l6 sig_type=std_logic lab=VOUT}
+T {M1 p-well on its deep n-well} 620 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -1000 0 0 {name=M2
+L=6
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -970 0 1 {name=l7 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 1140 -1000 0 0 {name=l8 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1180 -1030 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -1000 0 1 {name=l10 sig_type=std_logic lab=VDD}
+T {1/6: 6 to 17 uA into the clamp} 1100 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 -1000 0 0 {name=M3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 -1030 0 1 {name=l11 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 1620 -1000 0 0 {name=l12 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1660 -970 0 1 {name=l13 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1660 -1000 0 1 {name=l14 sig_type=std_logic lab=GND}
+T {1/0.5: pu to GND once released, M4 off} 1580 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 -1000 0 0 {name=M4
 L=1
 W=1
 nf=1
@@ -51,12 +92,442 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -970 0 1 {name=l7 sig_type=std_logic lab=pu}
-C {lab_pin.sym} 820 -1000 0 0 {name=l8 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 860 -1030 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 -1000 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {1/1: charges the gate in about 50 ns} 780 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -1000 0 0 {name=M3
+C {lab_pin.sym} 2140 -970 0 1 {name=l15 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2100 -1000 0 0 {name=l16 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2140 -1030 0 1 {name=l17 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 2140 -1000 0 1 {name=l18 sig_type=std_logic lab=VDD}
+T {1/1 cascode, gate at GND: no oxide sees more than |VOUT| once released} 2060 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -1000 0 0 {name=M5
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -1030 0 1 {name=l19 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2580 -1000 0 0 {name=l20 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2620 -970 0 1 {name=l21 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 2620 -1000 0 1 {name=l22 sig_type=std_logic lab=VOUT}
+T {3 x 4/1 in VOUT wells: HOLD at most VOUT + 4 V at disable} 2540 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 200 -780 0 0 {name=D2
+model=model__parasitic__diode_pw2dn
+area=0.01
+perim=22
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -810 0 1 {name=l23 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 200 -750 0 1 {name=l24 sig_type=std_logic lab=VOUT}
+T {M5 p-well} 140 -735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 -780 0 0 {name=M6
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -810 0 1 {name=l25 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 660 -780 0 0 {name=l26 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 700 -750 0 1 {name=l27 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 700 -780 0 1 {name=l28 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/diode.sym} 1160 -780 0 0 {name=D3
+model=model__parasitic__diode_pw2dn
+area=0.01
+perim=22
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 -810 0 1 {name=l29 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1160 -750 0 1 {name=l30 sig_type=std_logic lab=VOUT}
+T {M6 p-well} 1100 -735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 -780 0 0 {name=M7
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 -810 0 1 {name=l31 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 1620 -780 0 0 {name=l32 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 1660 -750 0 1 {name=l33 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1660 -780 0 1 {name=l34 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/diode.sym} 2120 -780 0 0 {name=D4
+model=model__parasitic__diode_pw2dn
+area=0.01
+perim=22
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -810 0 1 {name=l35 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2120 -750 0 1 {name=l36 sig_type=std_logic lab=VOUT}
+T {M7 p-well} 2060 -735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 -780 0 0 {name=R1
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 -810 0 1 {name=l37 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2600 -750 0 1 {name=l38 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 2580 -780 0 0 {name=l39 sig_type=std_logic lab=GND}
+T {12 x 100 kohm: HOLD to VOUT once released, taps hold k1 and k2} 2540 -735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -560 0 0 {name=R2
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 -590 0 1 {name=l40 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 200 -530 0 1 {name=l41 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 180 -560 0 0 {name=l42 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 680 -560 0 0 {name=R3
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 680 -590 0 1 {name=l43 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 680 -530 0 1 {name=l44 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 660 -560 0 0 {name=l45 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -560 0 0 {name=R4
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -590 0 1 {name=l46 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 1160 -530 0 1 {name=l47 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 1140 -560 0 0 {name=l48 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1640 -560 0 0 {name=R5
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 -590 0 1 {name=l49 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 1640 -530 0 1 {name=l50 sig_type=std_logic lab=r5}
+C {lab_pin.sym} 1620 -560 0 0 {name=l51 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2120 -560 0 0 {name=R6
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2120 -590 0 1 {name=l52 sig_type=std_logic lab=r5}
+C {lab_pin.sym} 2120 -530 0 1 {name=l53 sig_type=std_logic lab=r6}
+C {lab_pin.sym} 2100 -560 0 0 {name=l54 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2600 -560 0 0 {name=R7
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 -590 0 1 {name=l55 sig_type=std_logic lab=r6}
+C {lab_pin.sym} 2600 -530 0 1 {name=l56 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 2580 -560 0 0 {name=l57 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 -340 0 0 {name=R8
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 -370 0 1 {name=l58 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 200 -310 0 1 {name=l59 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 180 -340 0 0 {name=l60 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 680 -340 0 0 {name=R9
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 680 -370 0 1 {name=l61 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 680 -310 0 1 {name=l62 sig_type=std_logic lab=r9}
+C {lab_pin.sym} 660 -340 0 0 {name=l63 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -340 0 0 {name=R10
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -370 0 1 {name=l64 sig_type=std_logic lab=r9}
+C {lab_pin.sym} 1160 -310 0 1 {name=l65 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 1140 -340 0 0 {name=l66 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1640 -340 0 0 {name=R11
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 -370 0 1 {name=l67 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 1640 -310 0 1 {name=l68 sig_type=std_logic lab=r11}
+C {lab_pin.sym} 1620 -340 0 0 {name=l69 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2120 -340 0 0 {name=R12
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2120 -370 0 1 {name=l70 sig_type=std_logic lab=r11}
+C {lab_pin.sym} 2120 -310 0 1 {name=l71 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2100 -340 0 0 {name=l72 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2600 -340 0 0 {name=R13
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 -370 0 1 {name=l73 sig_type=std_logic lab=VPUMP}
+C {lab_pin.sym} 2600 -310 0 1 {name=l74 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 2580 -340 0 0 {name=l75 sig_type=std_logic lab=GND}
+T {5 + 11 x 200 kohm: tap at 0.69 VPUMP} 2540 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -120 0 0 {name=R14
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 -150 0 1 {name=l76 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 200 -90 0 1 {name=l77 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 180 -120 0 0 {name=l78 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 680 -120 0 0 {name=R15
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 680 -150 0 1 {name=l79 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 680 -90 0 1 {name=l80 sig_type=std_logic lab=v3}
+C {lab_pin.sym} 660 -120 0 0 {name=l81 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 -120 0 0 {name=R16
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 -150 0 1 {name=l82 sig_type=std_logic lab=v3}
+C {lab_pin.sym} 1160 -90 0 1 {name=l83 sig_type=std_logic lab=v4}
+C {lab_pin.sym} 1140 -120 0 0 {name=l84 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1640 -120 0 0 {name=R17
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 -150 0 1 {name=l85 sig_type=std_logic lab=v4}
+C {lab_pin.sym} 1640 -90 0 1 {name=l86 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1620 -120 0 0 {name=l87 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2120 -120 0 0 {name=R18
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2120 -150 0 1 {name=l88 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2120 -90 0 1 {name=l89 sig_type=std_logic lab=v6}
+C {lab_pin.sym} 2100 -120 0 0 {name=l90 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2600 -120 0 0 {name=R19
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 -150 0 1 {name=l91 sig_type=std_logic lab=v6}
+C {lab_pin.sym} 2600 -90 0 1 {name=l92 sig_type=std_logic lab=v7}
+C {lab_pin.sym} 2580 -120 0 0 {name=l93 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R20
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 70 0 1 {name=l94 sig_type=std_logic lab=v7}
+C {lab_pin.sym} 200 130 0 1 {name=l95 sig_type=std_logic lab=v8}
+C {lab_pin.sym} 180 100 0 0 {name=l96 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 680 100 0 0 {name=R21
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 680 70 0 1 {name=l97 sig_type=std_logic lab=v8}
+C {lab_pin.sym} 680 130 0 1 {name=l98 sig_type=std_logic lab=v9}
+C {lab_pin.sym} 660 100 0 0 {name=l99 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 100 0 0 {name=R22
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 70 0 1 {name=l100 sig_type=std_logic lab=v9}
+C {lab_pin.sym} 1160 130 0 1 {name=l101 sig_type=std_logic lab=v10}
+C {lab_pin.sym} 1140 100 0 0 {name=l102 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1640 100 0 0 {name=R23
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 70 0 1 {name=l103 sig_type=std_logic lab=v10}
+C {lab_pin.sym} 1640 130 0 1 {name=l104 sig_type=std_logic lab=v11}
+C {lab_pin.sym} 1620 100 0 0 {name=l105 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2120 100 0 0 {name=R24
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2120 70 0 1 {name=l106 sig_type=std_logic lab=v11}
+C {lab_pin.sym} 2120 130 0 1 {name=l107 sig_type=std_logic lab=v12}
+C {lab_pin.sym} 2100 100 0 0 {name=l108 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2600 100 0 0 {name=R25
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 70 0 1 {name=l109 sig_type=std_logic lab=v12}
+C {lab_pin.sym} 2600 130 0 1 {name=l110 sig_type=std_logic lab=v13}
+C {lab_pin.sym} 2580 100 0 0 {name=l111 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=R26
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 290 0 1 {name=l112 sig_type=std_logic lab=v13}
+C {lab_pin.sym} 200 350 0 1 {name=l113 sig_type=std_logic lab=v14}
+C {lab_pin.sym} 180 320 0 0 {name=l114 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 680 320 0 0 {name=R27
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 680 290 0 1 {name=l115 sig_type=std_logic lab=v14}
+C {lab_pin.sym} 680 350 0 1 {name=l116 sig_type=std_logic lab=v15}
+C {lab_pin.sym} 660 320 0 0 {name=l117 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 320 0 0 {name=R28
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 290 0 1 {name=l118 sig_type=std_logic lab=v15}
+C {lab_pin.sym} 1160 350 0 1 {name=l119 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1140 320 0 0 {name=l120 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 320 0 0 {name=M8
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 290 0 1 {name=l121 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 1620 320 0 0 {name=l122 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1660 350 0 1 {name=l123 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1660 320 0 1 {name=l124 sig_type=std_logic lab=GND}
+T {4/1: sinks 1 uA at 0.65 to 0.95 V, trip near 1.5 V at -40 C} 1580 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 320 0 0 {name=M9
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 350 0 1 {name=l125 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 2100 320 0 0 {name=l126 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2140 290 0 1 {name=l127 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2140 320 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {2 x 1/20: 0.6 to 2.9 uA into lo} 2060 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 320 0 0 {name=M10
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 350 0 1 {name=l129 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2580 320 0 0 {name=l130 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2620 290 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 320 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 540 0 0 {name=M11
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 510 0 1 {name=l133 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 180 540 0 0 {name=l134 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 220 570 0 1 {name=l135 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 540 0 1 {name=l136 sig_type=std_logic lab=GND}
+T {1/0.5 latch: VPUMP ripple cannot take HOLD back up} 140 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 540 0 0 {name=M12
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 700 570 0 1 {name=l137 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 660 540 0 0 {name=l138 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 700 510 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 540 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {1/4: lo high while RUN is low, at most 30 uA as VPUMP decays} 620 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 540 0 0 {name=M13
 L=1
 W=1
 nf=1
@@ -70,104 +541,32 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -970 0 1 {name=l11 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1140 -1000 0 0 {name=l12 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1180 -1030 0 1 {name=l13 sig_type=std_logic lab=pu}
-C {lab_pin.sym} 1180 -1000 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {1/1: cascode, keeps VDD - VOUT off one oxide} 1100 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 -1000 0 0 {name=R1
-W=0.35
-L=100
-model=res_high_po
+C {lab_pin.sym} 1180 570 0 1 {name=l141 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1140 540 0 0 {name=l142 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 1180 510 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 540 0 1 {name=l144 sig_type=std_logic lab=VDD}
+T {1/1: loses to M14 at disable} 1100 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 540 0 0 {name=M14
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1480 -1030 0 1 {name=l15 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1480 -970 0 1 {name=l16 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1460 -1000 0 0 {name=l17 sig_type=std_logic lab=GND}
-T {0.35/100: 1 Mohm in all, gate follows VOUT in 50 ns} 1420 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 -1000 0 0 {name=R2
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1800 -1030 0 1 {name=l18 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1800 -970 0 1 {name=l19 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 1780 -1000 0 0 {name=l20 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 200 -800 0 0 {name=R3
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 200 -830 0 1 {name=l21 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 200 -770 0 1 {name=l22 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 180 -800 0 0 {name=l23 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 520 -800 0 0 {name=R4
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 520 -830 0 1 {name=l24 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 520 -770 0 1 {name=l25 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 500 -800 0 0 {name=l26 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 840 -800 0 0 {name=R5
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 840 -830 0 1 {name=l27 sig_type=std_logic lab=r4}
-C {lab_pin.sym} 840 -770 0 1 {name=l28 sig_type=std_logic lab=r5}
-C {lab_pin.sym} 820 -800 0 0 {name=l29 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1160 -800 0 0 {name=R6
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1160 -830 0 1 {name=l30 sig_type=std_logic lab=r5}
-C {lab_pin.sym} 1160 -770 0 1 {name=l31 sig_type=std_logic lab=r6}
-C {lab_pin.sym} 1140 -800 0 0 {name=l32 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1480 -800 0 0 {name=R7
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1480 -830 0 1 {name=l33 sig_type=std_logic lab=r6}
-C {lab_pin.sym} 1480 -770 0 1 {name=l34 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 1460 -800 0 0 {name=l35 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1800 -800 0 0 {name=R8
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1800 -830 0 1 {name=l36 sig_type=std_logic lab=r7}
-C {lab_pin.sym} 1800 -770 0 1 {name=l37 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 1780 -800 0 0 {name=l38 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=R9
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 200 -630 0 1 {name=l39 sig_type=std_logic lab=r8}
-C {lab_pin.sym} 200 -570 0 1 {name=l40 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 180 -600 0 0 {name=l41 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 520 -600 0 0 {name=R10
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 520 -630 0 1 {name=l42 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 520 -570 0 1 {name=l43 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 500 -600 0 0 {name=l44 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 -600 0 0 {name=M4
-L=2
+}
+C {lab_pin.sym} 1660 510 0 1 {name=l145 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1620 540 0 0 {name=l146 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 1660 570 0 1 {name=l147 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1660 540 0 1 {name=l148 sig_type=std_logic lab=GND}
+T {2/0.5: overrides the latch when RUN falls} 1580 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2120 540 0 0 {name=M15
+L=0.5
 W=1
 nf=1
 mult=1
@@ -180,80 +579,18 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -630 0 1 {name=l45 sig_type=std_logic lab=g}
-C {lab_pin.sym} 820 -600 0 0 {name=l46 sig_type=std_logic lab=g}
-C {lab_pin.sym} 860 -570 0 1 {name=l47 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 860 -600 0 1 {name=l48 sig_type=std_logic lab=VOUT}
-T {1/2: one of 4 diodes, gate at most about VOUT + 4 V} 780 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -600 0 0 {name=M5
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 -630 0 1 {name=l49 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 1140 -600 0 0 {name=l50 sig_type=std_logic lab=k1}
-C {lab_pin.sym} 1180 -570 0 1 {name=l51 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1180 -600 0 1 {name=l52 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 -600 0 0 {name=M6
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 -630 0 1 {name=l53 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1460 -600 0 0 {name=l54 sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1500 -570 0 1 {name=l55 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 1500 -600 0 1 {name=l56 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M7
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -630 0 1 {name=l57 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 1780 -600 0 0 {name=l58 sig_type=std_logic lab=k3}
-C {lab_pin.sym} 1820 -570 0 1 {name=l59 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1820 -600 0 1 {name=l60 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/diode.sym} 200 -400 0 0 {name=D2
-model=model__parasitic__diode_pw2dn
-area=100
-perim=40
-spiceprefix=X
-}
-C {lab_pin.sym} 200 -430 0 1 {name=l61 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 200 -370 0 1 {name=l62 sig_type=std_logic lab=GND}
-T {clamp p-well on its deep n-well} 140 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 520 -400 0 0 {name=D3
+C {lab_pin.sym} 2140 510 0 1 {name=l149 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2100 540 0 0 {name=l150 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 2140 570 0 1 {name=l151 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2140 540 0 1 {name=l152 sig_type=std_logic lab=GND}
+T {1/0.5: GO low until release} 2060 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2600 540 0 0 {name=D5
 model=model__parasitic__diode_ps2dn
 area=1000
 perim=130
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -430 0 1 {name=l63 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 520 -370 0 1 {name=l64 sig_type=std_logic lab=GND}
-T {deep n-well on the substrate} 460 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 510 0 1 {name=l153 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2600 570 0 1 {name=l154 sig_type=std_logic lab=GND}
+T {deep n-well on the substrate} 2540 585 0 0 0.2 0.2 {}
+T {p-well diodes are drawn with area 0.01 um2. The kit scales their series resistance as 1/area, and at the true well area the rounding error of that resistance puts tens of uA on VOUT. Their capacitance is negligible beside the rail.} 140 -1160 0 0 0.2 0.2 {}

@@ -7,24 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -70 60 -70 {}
-L 4 60 -70 60 70 {}
-L 4 60 70 -60 70 {}
-L 4 -60 70 -60 -70 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=VOUT dir=inout}
+L 4 -60 -90 60 -90 {}
+L 4 60 -90 60 90 {}
+L 4 60 90 -60 90 {}
+L 4 -60 90 -60 -90 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=VOUT dir=inout}
+L 4 60 -70 80 -70 {}
+T {VOUT} 55 -76 0 1 0.2 0.2 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=HOLD dir=out}
 L 4 60 -50 80 -50 {}
-T {VOUT} 55 -56 0 1 0.2 0.2 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=RUN dir=in}
-L 4 -80 -30 -60 -30 {}
-T {RUN} -55 -36 0 0 0.2 0.2 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=RUNB dir=in}
+T {HOLD} 55 -56 0 1 0.2 0.2 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=GO dir=out}
+L 4 60 -30 80 -30 {}
+T {GO} 55 -36 0 1 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VPUMP dir=in}
 L 4 -80 -10 -60 -10 {}
-T {RUNB} -55 -16 0 0 0.2 0.2 {}
-B 5 77.5 7.5 82.5 12.5 {name=VDD dir=inout}
-L 4 60 10 80 10 {}
-T {VDD} 55 4 0 1 0.2 0.2 {}
-B 5 77.5 27.5 82.5 32.5 {name=GND dir=inout}
-L 4 60 30 80 30 {}
-T {GND} 55 24 0 1 0.2 0.2 {}
-T {@symname} -55 -100 0 0 0.25 0.25 {}
-T {@name} -55 75 0 0 0.2 0.2 {}
+T {VPUMP} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=RUN dir=in}
+L 4 -80 10 -60 10 {}
+T {RUN} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=RUNB dir=in}
+L 4 -80 30 -60 30 {}
+T {RUNB} -55 24 0 0 0.2 0.2 {}
+B 5 77.5 47.5 82.5 52.5 {name=VDD dir=inout}
+L 4 60 50 80 50 {}
+T {VDD} 55 44 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=GND dir=inout}
+L 4 60 70 80 70 {}
+T {GND} 55 64 0 1 0.2 0.2 {}
+T {@symname} -55 -120 0 0 0.25 0.25 {}
+T {@name} -55 95 0 0 0.2 0.2 {}

@@ -22,13 +22,13 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	$(XSCHEM) $< || { rm -f $@; echo "xschem failed on $<"; exit 1; }
 	@test -s $@
 
-build/netlist/all.spice: $(NETLISTS)
+build/stress/cells.spice: $(NETLISTS)
 	cat $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) > $@
 
 # node list for the stress figures, from the flattened top level
 saves: build/stress/saves.inc
 
-build/stress/saves.inc: build/netlist/all.spice spice/pumpcore.spice spice/negpump.spice benches/stress_saves.sp benches/stress.py
+build/stress/saves.inc: build/stress/cells.spice spice/pumpcore.spice spice/negpump.spice benches/stress_saves.sp benches/stress.py
 	@mkdir -p build/stress
 	@rm -f build/stress/listing.txt
 	ngspice -n benches/stress_saves.sp < /dev/null > build/stress/listing.log 2>&1 || { cat build/stress/listing.log; exit 1; }

@@ -1,7 +1,7 @@
 negpump device list for the stress figures of the tran bench
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/all.spice
+.include build/stress/cells.spice
 .include spice/pumpcore.spice
 .include spice/negpump.spice
 

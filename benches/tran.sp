@@ -1,4 +1,4 @@
-negpump transient: enable, regulation window, disable
+negpump transient: idle, start-up, regulation window, disable
 
 .include spice/pumpcore.spice
 .include spice/negpump.spice
@@ -15,7 +15,7 @@ rvref vref_src vref 1k
 * 10 MHz clock and enable at VCCD levels, 50 Ohm, 1 ns edges
 vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 1u 0 1.001u {vccd} 25u {vccd} 25.001u 0)
+ven en_src 0 pwl(0 0 1u 0 1.001u {vccd} 21.5u {vccd} 21.501u 0)
 ren en_src en 50
 
 xdut vdd vccd 0 clk en vref vout negpump
@@ -30,36 +30,52 @@ iload 0 vout {iload}
 .control
 set num_threads=1
 listing e > listing.txt
-tran 1n 30u
+tran 1n 23u
+rusage time
 write stress.raw
 
-* steady window, ten clock periods before disable
+* window of ten clock periods before EN falls at 21.5 us
 let pdd = -v(vdd_src) * i(vvdd)
 let pccd = -v(vccd_src) * i(vvccd)
 let pref = -v(vref_src) * i(vvref)
-meas tran vout_v avg v(vout) from=24u to=25u
-meas tran vmax max v(vout) from=24u to=25u
-meas tran vmin min v(vout) from=24u to=25u
-meas tran idd avg i(vvdd) from=24u to=25u
-meas tran iccd avg i(vvccd) from=24u to=25u
-meas tran pin_dd avg pdd from=24u to=25u
-meas tran pin_ccd avg pccd from=24u to=25u
-meas tran pin_ref avg pref from=24u to=25u
+let vout_v = 1
+let tsettle = -1
+let vidle = 1
+let vend = -9
+meas tran vout_v avg v(vout) from=20.5u to=21.5u
+meas tran vmax max v(vout) from=20.5u to=21.5u
+meas tran vmin min v(vout) from=20.5u to=21.5u
+meas tran idd avg i(vvdd) from=20.5u to=21.5u
+meas tran iccd avg i(vvccd) from=20.5u to=21.5u
+meas tran pin_dd avg pdd from=20.5u to=21.5u
+meas tran pin_ccd avg pccd from=20.5u to=21.5u
+meas tran pin_ref avg pref from=20.5u to=21.5u
+meas tran vidle max v(vout) from=0 to=1u
+meas tran vend find v(vout) at=23u
 
-* last time outside 2 % of the final value, before the window
+* last exit from the 2 % band around the window's mean, after EN rises
 let band = abs(v(vout) - vout_v) - 0.02 * abs(vout_v)
-meas tran tsettle when band=0 cross=last from=1u to=24u
+meas tran tsettle when band=0 cross=last from=1u to=20.5u
 
 let vout_error_mv = 1000 * abs(vout_v + 5.0)
 let ripple_mv = 1000 * (vmax - vmin)
 let startup_us = (tsettle - 1.001e-6) * 1e6
-let efficiency_pct = 100 * (-vout_v * iload) / (pin_dd + pin_ccd + pin_ref)
 let supply_ua = -(idd + iccd) * 1e6
-echo "vout_v = $&vout_v"
-echo "vout_error_mv = $&vout_error_mv"
-echo "ripple_mv = $&ripple_mv"
-echo "startup_us = $&startup_us"
-echo "efficiency_pct = $&efficiency_pct"
-echo "supply_ua = $&supply_ua"
+let vidle_mv = 1000 * vidle
+if vout_v < 0
+  echo "vout_v = $&vout_v"
+  echo "vout_error_mv = $&vout_error_mv"
+  echo "ripple_mv = $&ripple_mv"
+  echo "supply_ua = $&supply_ua"
+  if iload > 0
+    let efficiency_pct = 100 * (-vout_v * iload) / (pin_dd + pin_ccd + pin_ref)
+    echo "efficiency_pct = $&efficiency_pct"
+  end
+end
+if tsettle > 1.001e-6
+  echo "startup_us = $&startup_us"
+end
+echo "# idle: most positive vout $&vidle_mv mV"
+echo "# disable: vout $&vend V at 23 us"
 .endc
 .end

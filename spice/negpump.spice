@@ -13,7 +13,7 @@ xlsclk CLK clkh clkhb VCCD VDD GND lvlshift
 xlsen EN enh enhb VCCD VDD GND lvlshift
 
 * four-phase clock, enable and clock-loss gating
-xclk clkh enh pa pb s1 s2 run runb VDD GND clkgen
+xclk clkh enh go pa pb s1 s2 run runb VDD GND clkgen
 
 * pump core
 xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
@@ -22,7 +22,7 @@ xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 xpass VDD vpump pg run runb VREF GND passdev
 xamp GND FBAMP pg VDD GND erroramp
 xdiv VREF j FBDIV VOUT runb GND divider
-xpd VOUT hold vpump run runb VDD GND pulldown
+xpd VOUT hold go vpump run runb VDD GND pulldown
 
 * output capacitor, 56 x 1.8 pF, bottom plate on GND
 xcout VOUT GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=56 m=56

@@ -15,6 +15,9 @@ B 5 -82.5 -72.5 -77.5 -67.5 {name=CLK dir=in}
 L 4 -80 -70 -60 -70 {}
 T {CLK} -55 -76 0 0 0.2 0.2 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=EN dir=in}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=GO dir=in}
+L 4 -80 -30 -60 -30 {}
+T {GO} -55 -36 0 0 0.2 0.2 {}
 L 4 -80 -50 -60 -50 {}
 T {EN} -55 -56 0 0 0.2 0.2 {}
 B 5 77.5 -72.5 82.5 -67.5 {name=PA dir=out}

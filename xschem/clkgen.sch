@@ -475,7 +475,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 860 550 0 1 {name=l96 sig_type=std_logic lab=va}
-C {lab_pin.sym} 820 580 0 0 {name=l97 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 820 580 0 0 {name=l97 sig_type=std_logic lab=pb_i}
 C {lab_pin.sym} 860 610 0 1 {name=l98 sig_type=std_logic lab=wa}
 C {lab_pin.sym} 860 580 0 1 {name=l99 sig_type=std_logic lab=VDD}
 T {0.42/0.5: waits for PB low} 780 625 0 0 0.2 0.2 {}
@@ -542,7 +542,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2140 550 0 1 {name=l111 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2100 580 0 0 {name=l112 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2100 580 0 0 {name=l112 sig_type=std_logic lab=pb_i}
 C {lab_pin.sym} 2140 610 0 1 {name=l113 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2140 580 0 1 {name=l114 sig_type=std_logic lab=GND}
 T {0.42/0.5: minimum} 2060 625 0 0 0.2 0.2 {}
@@ -600,7 +600,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 540 870 0 1 {name=l123 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 500 900 0 0 {name=l124 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 500 900 0 0 {name=l124 sig_type=std_logic lab=pa_i}
 C {lab_pin.sym} 540 930 0 1 {name=l125 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 540 900 0 1 {name=l126 sig_type=std_logic lab=VDD}
 T {0.42/0.5: waits for PA low} 460 945 0 0 0.2 0.2 {}
@@ -667,7 +667,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 870 0 1 {name=l138 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1780 900 0 0 {name=l139 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 1780 900 0 0 {name=l139 sig_type=std_logic lab=pa_i}
 C {lab_pin.sym} 1820 930 0 1 {name=l140 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1820 900 0 1 {name=l141 sig_type=std_logic lab=GND}
 T {0.42/0.5: minimum} 1740 945 0 0 0.2 0.2 {}
@@ -745,7 +745,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 1190 0 1 {name=l154 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 1220 0 0 {name=l155 sig_type=std_logic lab=xpa}
-C {lab_pin.sym} 540 1250 0 1 {name=l156 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 540 1250 0 1 {name=l156 sig_type=std_logic lab=pa_i}
 C {lab_pin.sym} 540 1220 0 1 {name=l157 sig_type=std_logic lab=VDD}
 T {0.84/0.5: 50 fF in about 1 ns} 460 1265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1220 0 0 {name=M37
@@ -762,7 +762,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 860 1190 0 1 {name=l158 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 860 1190 0 1 {name=l158 sig_type=std_logic lab=pa_i}
 C {lab_pin.sym} 820 1220 0 0 {name=l159 sig_type=std_logic lab=xpa}
 C {lab_pin.sym} 860 1250 0 1 {name=l160 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1220 0 1 {name=l161 sig_type=std_logic lab=GND}
@@ -820,7 +820,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 1190 0 1 {name=l170 sig_type=std_logic lab=sga}
-C {lab_pin.sym} 1780 1220 0 0 {name=l171 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 1780 1220 0 0 {name=l171 sig_type=std_logic lab=pa_i}
 C {lab_pin.sym} 1820 1250 0 1 {name=l172 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1820 1220 0 1 {name=l173 sig_type=std_logic lab=GND}
 T {0.42/0.5: S2 cannot rise before PA} 1740 1265 0 0 0.2 0.2 {}
@@ -936,7 +936,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 1510 0 1 {name=l194 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 1540 0 0 {name=l195 sig_type=std_logic lab=xpb}
-C {lab_pin.sym} 540 1570 0 1 {name=l196 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 540 1570 0 1 {name=l196 sig_type=std_logic lab=pb_i}
 C {lab_pin.sym} 540 1540 0 1 {name=l197 sig_type=std_logic lab=VDD}
 T {0.84/0.5: 50 fF in about 1 ns} 460 1585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1540 0 0 {name=M47
@@ -953,7 +953,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 860 1510 0 1 {name=l198 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 860 1510 0 1 {name=l198 sig_type=std_logic lab=pb_i}
 C {lab_pin.sym} 820 1540 0 0 {name=l199 sig_type=std_logic lab=xpb}
 C {lab_pin.sym} 860 1570 0 1 {name=l200 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 1540 0 1 {name=l201 sig_type=std_logic lab=GND}
@@ -1011,7 +1011,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 1510 0 1 {name=l210 sig_type=std_logic lab=sgb}
-C {lab_pin.sym} 1780 1540 0 0 {name=l211 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1780 1540 0 0 {name=l211 sig_type=std_logic lab=pb_i}
 C {lab_pin.sym} 1820 1570 0 1 {name=l212 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1820 1540 0 1 {name=l213 sig_type=std_logic lab=GND}
 T {0.42/0.5: S1 cannot rise before PB} 1740 1585 0 0 0.2 0.2 {}
@@ -1223,7 +1223,7 @@ C {lab_pin.sym} 1180 2030 0 1 {name=lgo9 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1140 2000 0 0 {name=lgo10 sig_type=std_logic lab=gob}
 C {lab_pin.sym} 1180 1970 0 1 {name=lgo11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 2000 0 1 {name=lgo12 sig_type=std_logic lab=VDD}
-T {no phase until the pulldown releases the pump} 1100 2045 0 0 0.2 0.2 {}
+T {no phase core runs until the pulldown releases the pump} 1100 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 2000 0 0 {name=M62
 L=0.5
 W=0.84
@@ -1278,3 +1278,149 @@ C {lab_pin.sym} 2620 1970 0 1 {name=lgo21 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2580 2000 0 0 {name=lgo22 sig_type=std_logic lab=gob}
 C {lab_pin.sym} 2620 2030 0 1 {name=lgo23 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 2000 0 1 {name=lgo24 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2500 0 0 {name=M65
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2530 0 1 {name=lgp1 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 180 2500 0 0 {name=lgp2 sig_type=std_logic lab=xpa}
+C {lab_pin.sym} 220 2470 0 1 {name=lgp3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2500 0 1 {name=lgp4 sig_type=std_logic lab=VDD}
+T {PA = NAND(xpa, GO): both bottom plates high until GO} 140 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 2500 0 0 {name=M66
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 700 2530 0 1 {name=lgp5 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 660 2500 0 0 {name=lgp6 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 700 2470 0 1 {name=lgp7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 2500 0 1 {name=lgp8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 2500 0 0 {name=M67
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 2470 0 1 {name=lgp9 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 1140 2500 0 0 {name=lgp10 sig_type=std_logic lab=xpa}
+C {lab_pin.sym} 1180 2530 0 1 {name=lgp11 sig_type=std_logic lab=ka2}
+C {lab_pin.sym} 1180 2500 0 1 {name=lgp12 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 2500 0 0 {name=M68
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 2470 0 1 {name=lgp13 sig_type=std_logic lab=ka2}
+C {lab_pin.sym} 1620 2500 0 0 {name=lgp14 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1660 2530 0 1 {name=lgp15 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1660 2500 0 1 {name=lgp16 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 2500 0 0 {name=M69
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 2530 0 1 {name=lgp17 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2100 2500 0 0 {name=lgp18 sig_type=std_logic lab=xpb}
+C {lab_pin.sym} 2140 2470 0 1 {name=lgp19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 2500 0 1 {name=lgp20 sig_type=std_logic lab=VDD}
+T {PB likewise} 2060 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2500 0 0 {name=M70
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 2530 0 1 {name=lgp21 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2580 2500 0 0 {name=lgp22 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2620 2470 0 1 {name=lgp23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 2500 0 1 {name=lgp24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2720 0 0 {name=M71
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 2690 0 1 {name=lgp25 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 180 2720 0 0 {name=lgp26 sig_type=std_logic lab=xpb}
+C {lab_pin.sym} 220 2750 0 1 {name=lgp27 sig_type=std_logic lab=kb2}
+C {lab_pin.sym} 220 2720 0 1 {name=lgp28 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 2720 0 0 {name=M72
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 700 2690 0 1 {name=lgp29 sig_type=std_logic lab=kb2}
+C {lab_pin.sym} 660 2720 0 0 {name=lgp30 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 700 2750 0 1 {name=lgp31 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 700 2720 0 1 {name=lgp32 sig_type=std_logic lab=GND}

@@ -190,7 +190,7 @@ C {lab_pin.sym} 2620 -750 0 1 {name=l39 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2620 -780 0 1 {name=l40 sig_type=std_logic lab=wob}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -560 0 0 {name=MSIA1
 L=0.5
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -206,7 +206,7 @@ C {lab_pin.sym} 220 -590 0 1 {name=l41 sig_type=std_logic lab=wia}
 C {lab_pin.sym} 180 -560 0 0 {name=l42 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 -530 0 1 {name=l43 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 220 -560 0 1 {name=l44 sig_type=std_logic lab=wia}
-T {well to NA while NA is low} 140 -515 0 0 0.2 0.2 {}
+T {8/0.5: well follows NA down a 1 V/ns edge} 140 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 -560 0 0 {name=MSIA2
 L=0.5
 W=2
@@ -228,7 +228,7 @@ C {lab_pin.sym} 700 -560 0 1 {name=l48 sig_type=std_logic lab=wia}
 T {well to IN while NA is high} 620 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -560 0 0 {name=MSIB1
 L=0.5
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -350,42 +350,49 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -370 0 1 {name=l75 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2120 -310 0 1 {name=l76 sig_type=std_logic lab=wib}
-C {capa.sym} 2600 -340 0 0 {name=cw3
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -340 0 0 {name=CCA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -370 0 1 {name=l77 sig_type=std_logic lab=wia}
+C {lab_pin.sym} 2600 -310 0 1 {name=l78 sig_type=std_logic lab=NA}
+T {100 fF: the well rides NA edges, MSIA1 trims the rest} 2540 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -120 0 0 {name=CCB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -150 0 1 {name=l79 sig_type=std_logic lab=wib}
+C {lab_pin.sym} 200 -90 0 1 {name=l80 sig_type=std_logic lab=NB}
+C {capa.sym} 680 -120 0 0 {name=cw3
 m=1
 value=50f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 -370 0 1 {name=l77 sig_type=std_logic lab=woa}
-C {lab_pin.sym} 2600 -310 0 1 {name=l78 sig_type=std_logic lab=GND}
-T {p-well to deep n-well: 50 fF a well, estimated} 2540 -295 0 0 0.2 0.2 {}
-C {capa.sym} 200 -120 0 0 {name=cw4
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 200 -150 0 1 {name=l79 sig_type=std_logic lab=wob}
-C {lab_pin.sym} 200 -90 0 1 {name=l80 sig_type=std_logic lab=GND}
-C {capa.sym} 680 -120 0 0 {name=cw5
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 680 -150 0 1 {name=l81 sig_type=std_logic lab=wia}
+C {lab_pin.sym} 680 -150 0 1 {name=l81 sig_type=std_logic lab=woa}
 C {lab_pin.sym} 680 -90 0 1 {name=l82 sig_type=std_logic lab=GND}
-C {capa.sym} 1160 -120 0 0 {name=cw6
+T {p-well to deep n-well: 50 fF a well, estimated} 620 -75 0 0 0.2 0.2 {}
+C {capa.sym} 1160 -120 0 0 {name=cw4
 m=1
 value=50f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 -150 0 1 {name=l83 sig_type=std_logic lab=wib}
+C {lab_pin.sym} 1160 -150 0 1 {name=l83 sig_type=std_logic lab=wob}
 C {lab_pin.sym} 1160 -90 0 1 {name=l84 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/diode.sym} 1640 -120 0 0 {name=D5
+C {capa.sym} 1640 -120 0 0 {name=cw5
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1640 -150 0 1 {name=l85 sig_type=std_logic lab=wia}
+C {lab_pin.sym} 1640 -90 0 1 {name=l86 sig_type=std_logic lab=GND}
+C {capa.sym} 2120 -120 0 0 {name=cw6
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2120 -150 0 1 {name=l87 sig_type=std_logic lab=wib}
+C {lab_pin.sym} 2120 -90 0 1 {name=l88 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/diode.sym} 2600 -120 0 0 {name=D5
 model=model__parasitic__diode_ps2dn
 area=2500
 perim=200
 spiceprefix=X
 }
-C {lab_pin.sym} 1640 -150 0 1 {name=l85 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1640 -90 0 1 {name=l86 sig_type=std_logic lab=GND}
-T {deep n-well on the substrate} 1580 -75 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 -150 0 1 {name=l89 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2600 -90 0 1 {name=l90 sig_type=std_logic lab=GND}
+T {deep n-well on the substrate} 2540 -75 0 0 0.2 0.2 {}
 T {Each switch sits in its own p-well, which a pair of small NMOS ties to whichever channel terminal is lower by a threshold. p-well diodes are drawn with area 0.01 um2, because the kit scales their series resistance as 1/area and at the true well area its rounding error swamps the solver. Their junction capacitance is carried by cw3 to cw6 instead.} 140 -1160 0 0 0.2 0.2 {}

@@ -14,43 +14,43 @@ rvref vref_src vref 1k
 * 10 MHz clock and enable at VCCD levels, 50 Ohm, 1 ns edges
 vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 1u 0 1.001u {vccd})
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vccd})
 ren en_src en 50
 
 xdut vdd vccd 0 clk en vref vout negpump
 
-* rail, load steps from 5 to 50 uA in 100 ns at 25 us
+* rail, load steps from 5 to 50 uA in 100 ns at 15.5 us
 crail vout 0 200p
-iload 0 vout pwl(0 5u 25u 5u 25.1u 50u)
+iload 0 vout pwl(0 5u 15.5u 5u 15.6u 50u)
 
 .save v(vout)
 
 .control
 set num_threads=1
-tran 1n 37u
+tran 1n 25.5u
 
 let vbefore = 1
 let vpeak = 1
 let worst = -99
 let last = 1
 let texit = 0
-meas tran vbefore avg v(vout) from=24u to=25u
-meas tran vpeak max v(vout) from=25u to=37u
+meas tran vbefore avg v(vout) from=14.5u to=15.5u
+meas tran vpeak max v(vout) from=15.5u to=25.5u
 let undershoot_mv = 1000 * abs(vpeak - vbefore)
 
 * recovery: last exit from the 150 mV band around -5.0 V after the step
 let outside = abs(v(vout) + 5.0) - 0.15
-meas tran worst max outside from=25u to=37u
-meas tran last find outside at=37u
+meas tran worst max outside from=15.5u to=25.5u
+meas tran last find outside at=25.5u
 if worst < 0
   let recovery_us = 0
 else
   if last > 0
     let recovery_us = 12
   else
-    meas tran texit when outside=0 cross=last from=25u to=37u
-    let recovery_us = (texit - 25e-6) * 1e6
-    if texit < 25e-6
+    meas tran texit when outside=0 cross=last from=15.5u to=25.5u
+    let recovery_us = (texit - 15.5e-6) * 1e6
+    if texit < 15.5e-6
       let recovery_us = -1
     end
   end

@@ -14,13 +14,13 @@ rvref vref_src vref 1k
 * 10 MHz clock and enable at VCCD levels, 50 Ohm, 1 ns edges
 vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 1u 0 1.001u {vccd})
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vccd})
 ren en_src en 50
 
 xdut vdd vccd 0 clk en vref vout fbdiv fbamp negpump_split
 
 * tones on a 50 kHz grid, in series between the divider tap and the amplifier,
-* running from the start; the analysis window is 25 to 45 us
+* running from the start; the analysis window is 15 to 35 us
 vt1 fbamp t1 sin(0 3m 50k)
 vt2 t1 t2 sin(0 3m 100k)
 vt3 t2 t3 sin(0 3m 150k)
@@ -36,7 +36,7 @@ iload 0 vout {iload}
 
 .control
 set num_threads=1
-tran 1n 45u
+tran 1n 35u
 write loop.raw v(fbamp) v(fbdiv) v(vout)
 .endc
 .end

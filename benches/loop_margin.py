@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from stress import StressError, read_raw  # noqa: E402
 
 TONES_HZ = (50e3, 100e3, 150e3, 250e3, 400e3, 700e3)
-WINDOW_S = (25e-6, 45e-6)
+WINDOW_S = (15e-6, 35e-6)
 STEP_S = 5e-9
 
 

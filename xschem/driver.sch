@@ -9,15 +9,14 @@ C {ipin.sym} -200 -960 0 0 {name=p_pb lab=PB}
 C {ipin.sym} -200 -920 0 0 {name=p_s1 lab=S1}
 C {ipin.sym} -200 -880 0 0 {name=p_s2 lab=S2}
 C {iopin.sym} -200 -840 0 0 {name=p_vpump lab=VPUMP}
-C {ipin.sym} -200 -800 0 0 {name=p_hold lab=HOLD}
-C {iopin.sym} -200 -760 0 0 {name=p_out lab=OUT}
-C {opin.sym} -200 -720 0 0 {name=p_ba lab=BA}
-C {opin.sym} -200 -680 0 0 {name=p_bb lab=BB}
-C {opin.sym} -200 -640 0 0 {name=p_goa lab=GOA}
-C {opin.sym} -200 -600 0 0 {name=p_gob lab=GOB}
-C {opin.sym} -200 -560 0 0 {name=p_gia lab=GIA}
-C {opin.sym} -200 -520 0 0 {name=p_gib lab=GIB}
-C {iopin.sym} -200 -480 0 0 {name=p_gnd lab=GND}
+C {iopin.sym} -200 -800 0 0 {name=p_out lab=OUT}
+C {opin.sym} -200 -760 0 0 {name=p_ba lab=BA}
+C {opin.sym} -200 -720 0 0 {name=p_bb lab=BB}
+C {opin.sym} -200 -680 0 0 {name=p_goa lab=GOA}
+C {opin.sym} -200 -640 0 0 {name=p_gob lab=GOB}
+C {opin.sym} -200 -600 0 0 {name=p_gia lab=GIA}
+C {opin.sym} -200 -560 0 0 {name=p_gib lab=GIB}
+C {iopin.sym} -200 -520 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -1000 0 0 {name=MPA1
 L=0.5
 W=6
@@ -516,124 +515,51 @@ C {lab_pin.sym} 700 70 0 1 {name=l113 sig_type=std_logic lab=GIA}
 C {lab_pin.sym} 660 100 0 0 {name=l114 sig_type=std_logic lab=GIB}
 C {lab_pin.sym} 700 130 0 1 {name=l115 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 700 100 0 1 {name=l116 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 100 0 0 {name=MHO1
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 70 0 1 {name=l117 sig_type=std_logic lab=GOA}
-C {lab_pin.sym} 1140 100 0 0 {name=l118 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1180 130 0 1 {name=l119 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1180 100 0 1 {name=l120 sig_type=std_logic lab=OUT}
-T {HOLD ties every gate to OUT while the pump is off and through the disable} 1100 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 100 0 0 {name=MHO2
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 70 0 1 {name=l121 sig_type=std_logic lab=GOB}
-C {lab_pin.sym} 1620 100 0 0 {name=l122 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1660 130 0 1 {name=l123 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1660 100 0 1 {name=l124 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2120 100 0 0 {name=MHI1
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2140 70 0 1 {name=l125 sig_type=std_logic lab=GIB}
-C {lab_pin.sym} 2100 100 0 0 {name=l126 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 2140 130 0 1 {name=l127 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2140 100 0 1 {name=l128 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 100 0 0 {name=MHI2
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 70 0 1 {name=l129 sig_type=std_logic lab=GIA}
-C {lab_pin.sym} 2580 100 0 0 {name=l130 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 2620 130 0 1 {name=l131 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2620 100 0 1 {name=l132 sig_type=std_logic lab=OUT}
-C {capa.sym} 200 320 0 0 {name=cw1
+C {capa.sym} 1160 100 0 0 {name=cw1
 m=1
 value=16f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 200 290 0 1 {name=l133 sig_type=std_logic lab=s1_p}
-C {lab_pin.sym} 200 350 0 1 {name=l134 sig_type=std_logic lab=GND}
-T {wire loads: 2 % of each MIM} 140 365 0 0 0.2 0.2 {}
-C {capa.sym} 680 320 0 0 {name=cw2
+C {lab_pin.sym} 1160 70 0 1 {name=l117 sig_type=std_logic lab=s1_p}
+C {lab_pin.sym} 1160 130 0 1 {name=l118 sig_type=std_logic lab=GND}
+T {wire loads: 2 % of each MIM} 1100 145 0 0 0.2 0.2 {}
+C {capa.sym} 1640 100 0 0 {name=cw2
 m=1
 value=16f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 680 290 0 1 {name=l135 sig_type=std_logic lab=s2_p}
-C {lab_pin.sym} 680 350 0 1 {name=l136 sig_type=std_logic lab=GND}
-C {capa.sym} 1160 320 0 0 {name=cw3
+C {lab_pin.sym} 1640 70 0 1 {name=l119 sig_type=std_logic lab=s2_p}
+C {lab_pin.sym} 1640 130 0 1 {name=l120 sig_type=std_logic lab=GND}
+C {capa.sym} 2120 100 0 0 {name=cw3
 m=1
 value=24f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 290 0 1 {name=l137 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1160 350 0 1 {name=l138 sig_type=std_logic lab=GND}
-C {capa.sym} 1640 320 0 0 {name=cw4
+C {lab_pin.sym} 2120 70 0 1 {name=l121 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2120 130 0 1 {name=l122 sig_type=std_logic lab=GND}
+C {capa.sym} 2600 100 0 0 {name=cw4
 m=1
 value=24f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1640 290 0 1 {name=l139 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1640 350 0 1 {name=l140 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/diode.sym} 2120 320 0 0 {name=D1
+C {lab_pin.sym} 2600 70 0 1 {name=l123 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2600 130 0 1 {name=l124 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/diode.sym} 200 320 0 0 {name=D1
 model=model__parasitic__diode_pw2dn
 area=0.01
 perim=30
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 290 0 1 {name=l141 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 2120 350 0 1 {name=l142 sig_type=std_logic lab=OUT}
-T {restore devices share a p-well at OUT} 2060 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2600 320 0 0 {name=D2
+C {lab_pin.sym} 200 290 0 1 {name=l125 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 200 350 0 1 {name=l126 sig_type=std_logic lab=OUT}
+T {restore devices share a p-well at OUT} 140 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 680 320 0 0 {name=D2
 model=model__parasitic__diode_ps2dn
 area=400
 perim=80
 spiceprefix=X
 }
-C {lab_pin.sym} 2600 290 0 1 {name=l143 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 2600 350 0 1 {name=l144 sig_type=std_logic lab=GND}
-T {deep n-well on the substrate} 2540 365 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 290 0 1 {name=l127 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 680 350 0 1 {name=l128 sig_type=std_logic lab=GND}
+T {deep n-well on the substrate} 620 365 0 0 0.2 0.2 {}
 T {Bottom plates follow PA and PB directly, so both sit low in the gap and while the clock is stopped. p-well diode drawn with area 0.01 um2, as in the stage.} 140 -1160 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ rvpump_hi vsrc_hi vpump_hi 1
 cvpump_hi vpump_hi 0 200p
 vvout_hi out_hi 0 -1.805
 vhold_hi hold_hi 0 -1.805
-xd_hi pa pb s1 s2 vpump_hi hold_hi out_hi ba_hi bb_hi goa_hi gob_hi gia_hi gib_hi 0 driver
+xd_hi pa pb s1 s2 vpump_hi out_hi ba_hi bb_hi goa_hi gob_hi gia_hi gib_hi 0 driver
 xs_hi 0 out_hi ba_hi bb_hi goa_hi gob_hi gia_hi gib_hi hold_hi 0 stage
 .save v(out_hi) v(goa_hi) v(gob_hi) v(gia_hi) v(gib_hi) v(xs_hi.na) v(xs_hi.nb) i(vvpump_hi)
 
@@ -27,7 +27,7 @@ rvpump_lo vsrc_lo vpump_lo 1
 cvpump_lo vpump_lo 0 200p
 vvout_lo out_lo 0 -1.140
 vhold_lo hold_lo 0 -1.140
-xd_lo pa pb s1 s2 vpump_lo hold_lo out_lo ba_lo bb_lo goa_lo gob_lo gia_lo gib_lo 0 driver
+xd_lo pa pb s1 s2 vpump_lo out_lo ba_lo bb_lo goa_lo gob_lo gia_lo gib_lo 0 driver
 xs_lo 0 out_lo ba_lo bb_lo goa_lo gob_lo gia_lo gib_lo hold_lo 0 stage
 .save v(out_lo) v(goa_lo) v(gob_lo) v(gia_lo) v(gib_lo) v(xs_lo.na) v(xs_lo.nb) i(vvpump_lo)
 

@@ -1,80 +1,173 @@
 Design review
 =============
 
-The findings of the plan's design review, as the project tracks them. No row has been run on the whole circuit yet, because the top level has not been simulated.
+The plan and the first circuit were reviewed by hand calculation and by runs of the whole circuit at the typical corner. Each finding below names the fix and the bench or run that covers it, with the result it gave. A figure marked *tran tt* comes from ``signoff sim signoff/negpump.toml tran --corner tt --at iload=5e-5`` on the schematic; figures marked *signoff run* come from the whole run whose time is given in the README.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 7 30 9 27 27
 
    * - ID
      - Failing case
      - Severity
      - Fix
-     - Test or run
+     - Test or run, result
    * - DR-1
-     - Input-side switch gate swing too small with a VPUMP coupler
+     - Input-side switch of stage 1 at VPUMP 1.67 V: a coupler swinging 0 to VPUMP cannot both open and block it.
      - serious
-     - input-side couplers from a local bootstrap near 2 VPUMP, restored to the stage output
-     - driver bench (on and off VGS of every switch); not yet run
+     - input-side gates swing 2 VPUMP from a local bootstrap and are restored to the stage output
+     - driver bench at VPUMP 1.9 V: on 1.58 V (input side) and 1.70 V (output side), off at most 0.09 V. At VPUMP 1.2 V the bench stops with a timestep too small at the first PA edge (doc/failures.rst), so the low level is unmeasured and listed.
    * - DR-2
-     - Loop phase margin of 3 to 20 deg with a dominant Miller pole
+     - Loop phase margin of 3 to 20 deg with a dominant Miller pole.
      - serious
-     - zero resistor in series with the Miller capacitor, crossover at 150 kHz or above
-     - row loop_phase_margin; not yet run
+     - Miller capacitor with a series resistor, and a lead network between the amplifier's two tail halves against the divider's own lag
+     - loop block bench: 52.8 deg at worst (ff_hot, 50 uA); row loop_phase_margin in the signoff run
    * - DR-3
-     - Load-step undershoot of 350 to 700 mV
+     - 5 to 50 uA step undershoots 350 to 700 mV.
      - serious
-     - faster crossover and 100 pF of output MIM
-     - rows undershoot and recovery; not yet run
+     - faster loop and 100 pF of output MIM
+     - loop block bench: 236 mV at worst; rows undershoot and recovery in the signoff run
    * - DR-4
-     - VOUT stalls at ss_cold, 2.5 V, 50 uA
+     - ss_cold, 2.5 V, 50 uA: VOUT stalls near -4.85 V.
      - serious
-     - pass device at most 0.3 V drop at 300 uA, 200 pF reservoir on VPUMP
-     - rows function, vout_error, startup at ss_cold; not yet run
+     - pass device with at most 0.3 V drop at 300 uA, 200 pF reservoir
+     - passdev bench at ss, -40 C, 2.5 V: 42 mV drop at 300 uA, 3.1 mA fully on; rows function and vout_error at ss_cold
    * - DR-5
-     - Start-up overshoot toward -10 V with a saturated amplifier
+     - Saturated amplifier at EN rising drives VOUT towards -10 V.
      - serious
-     - soft start on J, limited amplifier output range, VPUMP clamp below 2.4 V
-     - rows startup, vout_error and the rating rows; not yet run
+     - soft start on J, amplifier output range limited, VPUMP clamp
+     - passdev bench: clamp 2.26 to 2.29 V; tran tt: start-up 12.8 us with no overshoot past the window
    * - DR-6
-     - Efficiency budget left out bottom-plate and pre-driver charge
+     - Efficiency budget left out the bottom-plate and pre-driver charge.
      - serious
-     - one 110 uA overhead figure, pre-drivers on VPUMP
-     - rows efficiency and noload_current; not yet run
+     - pre-drivers on VPUMP, one overhead figure in every budget
+     - tran tt: 23.2 % at 3.3 V, 20.8 % at 3.6 V, 35.2 % at 2.5 V; no-load current missed (listed)
    * - DR-7
-     - A switch in the divider path cannot turn on at ss_cold
+     - A switch in the divider path cannot turn on at ss_cold.
      - serious
-     - no switch in the divider current path, J only held at GND while EN is low
-     - rows vout_error and vout_offset; not yet run
+     - no switch carries the divider current; J alone is held at GND with RUN low
+     - rows vout_error and vout_offset
    * - DR-8
-     - Forward-biased p-wells during start-up at 125 C
+     - Start-up at 125 C forward-biases the p-wells of the switches.
      - moderate
-     - soft start, each p-well at the lower terminal, row junctions_reversed
-     - row junctions_reversed; not yet run
+     - each switch in its own p-well tied by a select pair to the lower channel terminal; junctions_reversed row
+     - tran tt: forward bias in regulation 0.09 V; at the release of the pump 0.7 V (listed, see CR-1)
    * - DR-9
-     - Load lifts VOUT above GND while EN is low
+     - With EN low the 50 uA load lifts VOUT above GND.
      - moderate
-     - pulldown NMOS from VOUT to GND, on while EN is low
-     - row junctions_reversed at 50 uA; not yet run
+     - pulldown NMOS from VOUT to GND, on while RUN is low
+     - tran tt: VOUT at most +11 mV in the first microsecond; pulldown bench: at most +60 mV at ff, 125 C
    * - DR-10
-     - VPUMP charges to VDD while the clock is lost
+     - VPUMP charges to VDD while the clock is lost.
      - moderate
-     - VPUMP clamp below 2.4 V
-     - clock stopped for 5 us at 3.6 V, outside CI; not yet run
+     - VPUMP clamp, and RUN low after about 1 us without a clock
+     - clock-loss run (``make clockloss``), results in the README
+   * - DR-11
+     - Disable at 3.6 V: a pulldown gate driven to VDD sees up to 8.6 V.
+     - serious
+     - gate driven through a PMOS cascode with its gate at GND and clamped to VOUT + 4.1 V at most by three diode-connected NMOS
+     - tran tt over the whole disable: gate_v 5.18 V at 3.6 V and 125 C, from the stage ties, not the pulldown; pulldown bench: 5.14 V at every corner
+   * - DR-12
+     - Clock lost with EN high: the target restarts near -9 V.
+     - serious
+     - RUN is EN and a clock seen within 0.65 to 1.84 us; RUN low holds J at GND, so a returning clock starts from J = 0
+     - clkgen bench: RUN falls 0.65 to 1.84 us after the last edge at every corner; clock-loss run
+   * - DR-13
+     - Disable: stage-3 p-wells rise above their n+ nodes as the pulldown lifts VOUT.
+     - serious
+     - select pairs keep each well at the lower terminal; the phases stop with both bottom plates high and the stage ties pull every node to GND
+     - tran tt: stage wells stay reversed through the disable; the switch-gate restore devices of the drivers forward-bias by 0.72 V (listed)
+   * - DR-14
+     - Signed error figures meet a lone maximum by their sign.
+     - serious
+     - every bench prints magnitudes
+     - tran, loadstep and offset print abs(); the loop-margin tests feed both signs of feedback
 
-Cases of the second review
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - CR-1
+     - tran stops 1.3 to 1.8 us after EN with a timestep too small; flying nodes 0.6 to 0.7 V above their inputs.
+     - serious
+     - p-well diodes drawn with a small area (their series resistance was the solver's trouble), the pump clocked only once VPUMP is above 1.45 V with every flying capacitor precharged, input-switch wells coupled to their node
+     - tran tt runs from EN through the disable in 236 s; forward bias 0.09 V in regulation, 0.71 V at the moment of release and 0.26 to 0.72 V in the disable (listed)
+   * - CR-2
+     - The configuration named the leaf netlists with ``netlist``.
+     - serious
+     - ``schematic = "build/netlist/{cell}.spice"``
+     - make tran and the signoff run
+   * - CR-3
+     - 21 to 30 s of CPU per simulated microsecond.
+     - serious
+     - p-well diode areas, a lean driver (37 devices a stage) and clock generator (72), shorter benches, ``minutes = 10`` on each long bench
+     - tran tt: 236 s for 23 us, about 10 s per microsecond
+   * - CR-4
+     - Every row under one wildcard in the pending list.
+     - moderate
+     - one pending row per unmet row with its figure
+     - signoff/pending
+   * - CR-5
+     - Offset 52.5 mV against a 50 mV budget.
+     - minor
+     - none yet
+     - goal vout_total_mv
+   * - CR-6
+     - The pulldown's p-well diodes had anode and cathode swapped.
+     - serious
+     - anode on the p-well (VOUT), cathode on the deep n-well (GND)
+     - tran tt reaches -5.05 V
+   * - CR-7
+     - With EN low the stage nodes drift to +0.41 V.
+     - serious
+     - idle ties on every flying node and stage output, gated by HOLD; both bottom plates follow VPUMP until the pump is released
+     - tran tt: every pump node within 0.01 V of GND in the first microsecond
+
+Review of the revised plan
 --------------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 7 30 9 27 27
 
-   * - Case
-     - Status
-   * - Pulldown gate oxide above 5.5 V at disable
-     - the pulldown schematic clamps its gate to VOUT through a diode stack; not simulated, and tran does not yet report the disable interval
-   * - Overshoot after a lost clock
-     - the clock generator schematic has a clock-loss timer feeding RUN; not simulated
-   * - P-well forward bias at disable
-     - open, no fix in the design yet
-   * - Signed error figures
-     - handled, because every bench prints magnitudes
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - RR-1
+     - Pulldown released with RUN lets the load lift VOUT above GND at -40 C.
+     - serious
+     - released by a VPUMP detector (about 1.45 V) and latched; the same signal, GO, starts the phases
+     - pulldown bench: VOUT at most +8 mV at -40 C, 3.6 V; tran tt: +11 mV
+   * - RR-2
+     - A body-select pair leaves the well floating over a threshold band.
+     - serious
+     - kept the select pair (2/0.5, 8/0.5 on the input side), with a 100 fF MIM that makes each input-side well ride its node's edges
+     - stage bench at VPUMP 1.9 V: forward bias 0.53 V without the MIM, 0.10 V with it; tran tt in regulation 0.09 V
+   * - RR-3
+     - Pulldown gate at VOUT with its drive from VDD blocks 8.75 V.
+     - serious
+     - PMOS cascode with its gate at GND
+     - tran tt: drain_v 8.77 V at most (cascode), gate_v within 5.5 V
+   * - RR-4
+     - The loop arithmetic gave 35 to 37 deg, and the crossover moves with load.
+     - serious
+     - zero below the lowest crossover, lead network in the amplifier
+     - row loop_phase_margin at 0 and 50 uA
+   * - RR-5
+     - J not held after a lost clock.
+     - serious
+     - J held at GND whenever RUN is low
+     - clock-loss run

@@ -22,3 +22,29 @@ Pump clocked while its nodes were held
 --------------------------------------
 
 With the idle ties added, the first run of the whole circuit stopped at 2.45 us with a timestep too small at a stage-2 p-well. RUN had started the clock while VPUMP was still at 1.1 V and the pulldown still held the stage nodes, so the bottom plates swung against the ties and lifted the flying nodes and their wells 0.27 to 0.55 V above GND. The phases are now gated by GO, the pulldown's release signal, so the bottom plates first move when VPUMP is above about 1.5 V and the ties have let go.
+
+Forward-biased p-wells, three attempts
+--------------------------------------
+
+The row junctions_reversed (forward bias at most 0.2 V) is missed at every point of the whole signoff run, by 0.54 to 0.84 V. Three changes were tried, each measured with tran at tt and 50 uA.
+
+1. Select pairs of 2/0.5 on every switch well and an estimated 50 fF of well capacitance: 0.72 V. In regulation the input-side wells lagged their node on each 1 V/ns bottom-plate edge by 0.51 V, because a select NMOS only conducts once the edge has passed a threshold.
+2. Input-side selects of 8/0.5 and a 100 fF MIM from each input-side well to its flying node, so that the well rides the edge: 0.71 V overall, 0.09 V in regulation (0.53 V without the MIM in the single-stage bench, 0.10 V with it). The rest sits at the release of the pump and in the disable, on the drivers' gate restore devices, whose gate node is left below the stage output.
+3. NMOS ties from every switch gate to its stage output, gated by HOLD: 0.26 V in the disable, still 0.71 V at the release, and gate_v rose to 6.7 V, because in the stage-1 driver HOLD sits at VOUT while the input-switch gate reaches +1.9 V. This was taken back.
+
+The open cause is the switch-gate nodes of the drivers, which float between restore pulses and fall behind the stage output when it moves fast, at the release and in the disable. A fix must give them a defined level in those two moments with a gate drive referred to each stage, not to VOUT.
+
+Driver bench stops at VPUMP 1.2 V
+---------------------------------
+
+The driver bench at a held VPUMP of 1.2 V stops at 4.6 ns with a timestep too small at pa_n, the output of the first inverter, at the first PA edge; the same bench at 1.9 V runs. The input phases are at VDD levels into inverters on VPUMP, so the PMOS gate sits 2.1 V above its source. The whole circuit never switches the phases below VPUMP 1.45 V, because the pulldown's GO releases them only above that level, so tran is not affected. The cause in the device model is not found, and the low-VPUMP figures are listed as open.
+
+Loop gain by tones reads no margin
+----------------------------------
+
+The loop bench's tone magnitudes are not monotonic (at tt and 50 uA: 3.19 at 100 kHz, 0.14 at 150 kHz, 0.76 at 250 kHz), so the phase margin it prints (-14 to -44 deg) is not a margin, and both ss_cold runs stop with a timestep too small at stage 3's output-switch well at 4.6 us. The same transient without tones regulates with 9 mV of ripple at tt. The window (15 to 35 us) may start before the soft start has settled, and six 3 mV tones may be too large for the pump's small-signal range; neither has been checked. The row is listed as not measured.
+
+Output error at 2.5 V
+---------------------
+
+At 2.5 V the output settles 0.19 to 0.25 V below -5.0 V at tt, with 28 to 50 mV of ripple, while at 3.3 and 3.6 V it is within 84 mV. The cause has not been found; the amplifier's output range at 2.5 V and a low-frequency limit cycle are the first suspects.

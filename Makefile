@@ -9,11 +9,15 @@ CONFIG     := signoff/negpump.toml
 PYTHON     ?= python3
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps
 
 all: netlist saves
 
 netlist: $(NETLISTS)
+
+# python packages of the measurement scripts and their tests
+pydeps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # xschem exits non-zero on unconnected pins but still writes a netlist
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -23,10 +27,11 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 build/stress/cells.spice: $(NETLISTS)
+	@mkdir -p build/stress
 	cat $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) > $@
 
 # node list for the stress figures, from the flattened top level
-saves: build/stress/saves.inc
+saves: pydeps build/stress/saves.inc
 
 build/stress/saves.inc: build/stress/cells.spice spice/pumpcore.spice spice/negpump.spice benches/stress_saves.sp benches/stress.py
 	@mkdir -p build/stress
@@ -57,7 +62,7 @@ clockloss: netlist saves
 	    $(PYTHON) benches/stress.py --listing $$dir/listing.txt --raw $$dir/stress.raw || exit 1; \
 	done
 
-test:
+test: pydeps
 	$(PYTHON) -m pytest -q tests
 
 check: netlist saves test

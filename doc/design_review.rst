@@ -24,37 +24,37 @@ Review of the plan
      - Loop phase margin of 3 to 20 deg with a dominant Miller pole.
      - serious
      - Miller capacitor with a series resistor, and a lead network between the amplifier's two tail halves against the divider's own lag
-     - loop block bench: 52.8 deg at worst (ff_hot, 50 uA); row loop_phase_margin in the signoff run
+     - loop block bench with a behavioural pump: 52.8 deg at worst (ff_hot, 50 uA). Row loop_phase_margin in the signoff run: not measured, because the tone magnitudes of the whole-circuit loop bench are not monotonic and its ss_cold runs stop (listed)
    * - DR-3
      - 5 to 50 uA step undershoots 350 to 700 mV.
      - serious
      - faster loop and 100 pF of output MIM
-     - loop block bench: 236 mV at worst; rows undershoot and recovery in the signoff run
+     - signoff run: undershoot 139 to 230 mV at 3.6 V, 311 mV at tt 2.5 V and 575 mV at ss_cold 2.5 V (missed, listed); recovery 2.9 us at worst (met)
    * - DR-4
      - ss_cold, 2.5 V, 50 uA: VOUT stalls near -4.85 V.
      - serious
      - pass device with at most 0.3 V drop at 300 uA, 200 pF reservoir
-     - passdev bench at ss, -40 C, 2.5 V: 42 mV drop at 300 uA, 3.1 mA fully on; rows function and vout_error at ss_cold
+     - passdev bench at ss, -40 C, 2.5 V: 42 mV drop at 300 uA, 3.1 mA fully on; signoff run: function -5.083 V at ss_cold (met)
    * - DR-5
      - Saturated amplifier at EN rising drives VOUT towards -10 V.
      - serious
      - soft start on J, amplifier output range limited, VPUMP clamp
-     - passdev bench: clamp 2.26 to 2.29 V; tran tt: start-up 12.8 us with no overshoot past the window
+     - passdev bench: clamp 2.26 to 2.29 V; signoff run: start-up 8.4 to 18.1 us (met)
    * - DR-6
      - Efficiency budget left out the bottom-plate and pre-driver charge.
      - serious
      - pre-drivers on VPUMP, one overhead figure in every budget
-     - tran tt: 23.2 % at 3.3 V, 20.8 % at 3.6 V, 35.2 % at 2.5 V; no-load current missed (listed)
+     - signoff run: 23.2 % at tt 3.3 V, 20.8 % at tt 3.6 V, 35.2 % at tt 2.5 V, 18.9 % at ff_hot 3.6 V (missed, listed); no-load current 166.6 uA (met)
    * - DR-7
      - A switch in the divider path cannot turn on at ss_cold.
      - serious
      - no switch carries the divider current; J alone is held at GND with RUN low
-     - rows vout_error and vout_offset
+     - signoff run: vout_error 248 mV at tt 2.5 V with no load, vout_offset 167.5 mV (both missed, listed)
    * - DR-8
      - Start-up at 125 C forward-biases the p-wells of the switches.
      - moderate
      - each switch in its own p-well tied by a select pair to the lower channel terminal; junctions_reversed row
-     - tran tt: forward bias in regulation 0.09 V; at the release of the pump 0.7 V (listed, see CR-1)
+     - signoff run, tt: forward bias in regulation 0.09 V; at the release of the pump 0.68 V on stage 3's input-side well and 0.71 V on driver restore devices (listed, see CR-1)
    * - DR-9
      - With EN low the 50 uA load lifts VOUT above GND.
      - moderate
@@ -69,7 +69,7 @@ Review of the plan
      - Disable at 3.6 V: a pulldown gate driven to VDD sees up to 8.6 V.
      - serious
      - gate driven through a PMOS cascode with its gate at GND and clamped to VOUT + 4.1 V at most by three diode-connected NMOS
-     - tran tt over the whole disable: gate_v 5.18 V at 3.6 V and 125 C, from the stage ties, not the pulldown; pulldown bench: 5.14 V at every corner
+     - signoff run over the whole disable: gate_v at most 5.36 V (ss_cold, 125 C, 3.6 V), from a stage-1 idle tie, not the pulldown; pulldown bench: 5.14 V at every corner
    * - DR-12
      - Clock lost with EN high: the target restarts near -9 V.
      - serious
@@ -79,7 +79,7 @@ Review of the plan
      - Disable: stage-3 p-wells rise above their n+ nodes as the pulldown lifts VOUT.
      - serious
      - select pairs keep each well at the lower terminal; the phases stop with both bottom plates high and the stage ties pull every node to GND
-     - tran tt: stage wells stay reversed through the disable; the switch-gate restore devices of the drivers forward-bias by 0.72 V (listed)
+     - signoff run, tt, 3.6 V: stage wells at most 0.06 V forward through the disable; the switch-gate restore devices of the drivers 0.72 V (listed)
    * - DR-14
      - Signed error figures meet a lone maximum by their sign.
      - serious
@@ -102,7 +102,7 @@ Review of the first circuit
      - tran stops 1.3 to 1.8 us after EN with a timestep too small; flying nodes 0.6 to 0.7 V above their inputs.
      - serious
      - p-well diodes drawn with a small area (their series resistance was the solver's trouble), the pump clocked only once VPUMP is above 1.45 V with every flying capacitor precharged, input-switch wells coupled to their node
-     - tran tt runs from EN through the disable in 236 s; forward bias 0.09 V in regulation, 0.71 V at the moment of release and 0.26 to 0.72 V in the disable (listed)
+     - tran at every point runs from EN through the disable, 204 to 456 s each; forward bias 0.09 V in regulation, 0.71 V at the moment of release and 0.72 V in the disable (listed)
    * - CR-2
      - The configuration named the leaf netlists with ``netlist``.
      - serious
@@ -111,8 +111,8 @@ Review of the first circuit
    * - CR-3
      - 21 to 30 s of CPU per simulated microsecond.
      - serious
-     - p-well diode areas, a lean driver (37 devices a stage) and clock generator (72), shorter benches, ``minutes = 10`` on each long bench
-     - tran tt: 236 s for 23 us, about 10 s per microsecond
+     - p-well diode areas, a lean driver (26 MOSFETs) and stage (15), a clock generator of 72, shorter benches, ``minutes = 10`` on each long bench
+     - signoff run: 204 to 456 s of CPU for each 23 us tran, the whole run 32 minutes on 8 cores
    * - CR-4
      - Every row under one wildcard in the pending list.
      - moderate
@@ -160,12 +160,12 @@ Review of the revised plan
      - Pulldown gate at VOUT with its drive from VDD blocks 8.75 V.
      - serious
      - PMOS cascode with its gate at GND
-     - tran tt: drain_v 8.77 V at most (cascode), gate_v within 5.5 V
+     - signoff run: drain_v 8.94 V at most, on the cascode; gate_v 5.36 V at most
    * - RR-4
      - The loop arithmetic gave 35 to 37 deg, and the crossover moves with load.
      - serious
      - zero below the lowest crossover, lead network in the amplifier
-     - row loop_phase_margin at 0 and 50 uA
+     - row loop_phase_margin at 0 and 50 uA: not measured yet (listed)
    * - RR-5
      - J not held after a lost clock.
      - serious

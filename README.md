@@ -35,7 +35,7 @@ All figures are from the schematic (leaf cells netlisted from xschem, estimated 
 | Model against transistors | 50 mV | | model not built | open |
 | Control logic rows | | | logic not built | open |
 
-The stretch figures are 35.2 % efficiency at 2.5 V (met, 35 %) and 8.7 to 49.6 mV of ripple (missed, 10 mV). signoff/pending lists every unmet row with its figure, and doc/failures.rst gives the causes found so far. The forward bias is 0.09 V in regulation; the rest comes at the release of the pump and in the disable, from the drivers' switch-gate restore devices. The loop bench's tone magnitudes are not monotonic, so it gives no phase margin yet.
+The stretch figures are 35.2 % efficiency at 2.5 V (met, 35 %) and 8.7 to 49.6 mV of ripple (missed, 10 mV). signoff/pending lists every unmet row with its figure, and doc/failures.rst gives the causes found so far. The forward bias is 0.09 V in regulation and 0.06 V on the stage wells through the disable; the rest comes at the release of the pump (0.68 V on a stage well, 0.71 V on the drivers' switch-gate restore devices) and from those restore devices in the disable (0.72 V). The loop bench's tone magnitudes are not monotonic, so it gives no phase margin yet.
 
 The whole run took 32 minutes on 8 cores (1,946 s for the specification rows). The longest single bench was a tran run at tt, 3.6 V, -40 C with no load: 456 s of CPU while seven other runs shared the machine, and 204 to 250 s when fewer did.
 

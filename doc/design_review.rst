@@ -64,7 +64,7 @@ Review of the plan
      - VPUMP charges to VDD while the clock is lost.
      - moderate
      - VPUMP clamp, and RUN low after about 1 us without a clock
-     - clock-loss run (``make clockloss``), results in the README
+     - clock-loss run (``make clockloss``, tt, 3.6 V, no load, clock held low 5 us): RUN falls 1.30 us (-40 C) and 1.71 us (125 C) after the last edge; VOUT held within 1.3 mV of GND while the clock is lost; VPUMP-driven stresses gate_v 5.45 V, drain_v 9.04 V, dnw_v 5.50 V, forward_v 0.85 V at the restart (forward bias listed)
    * - DR-11
      - Disable at 3.6 V: a pulldown gate driven to VDD sees up to 8.6 V.
      - serious
@@ -74,7 +74,7 @@ Review of the plan
      - Clock lost with EN high: the target restarts near -9 V.
      - serious
      - RUN is EN and a clock seen within 0.65 to 1.84 us; RUN low holds J at GND, so a returning clock starts from J = 0
-     - clkgen bench: RUN falls 0.65 to 1.84 us after the last edge at every corner; clock-loss run
+     - clkgen bench: RUN falls 0.65 to 1.84 us after the last edge at every corner. Clock-loss run: the most negative VOUT after the return is -5.13 V at -40 C but -5.39 V at 125 C, where VOUT already sat at -5.17 V before the loss; the start-up overshoot at no load and 125 C is open (listed)
    * - DR-13
      - Disable: stage-3 p-wells rise above their n+ nodes as the pulldown lifts VOUT.
      - serious
@@ -170,4 +170,4 @@ Review of the revised plan
      - J not held after a lost clock.
      - serious
      - J held at GND whenever RUN is low
-     - clock-loss run
+     - clock-loss run: J restarts from GND at both temperature ends; the overshoot at 125 C is listed under DR-12

@@ -37,6 +37,8 @@ All figures are from the schematic (leaf cells netlisted from xschem, estimated 
 
 The stretch figures are 35.2 % efficiency at 2.5 V (met, 35 %) and 8.7 to 49.6 mV of ripple (missed, 10 mV). signoff/pending lists every unmet row with its figure, and doc/failures.rst gives the causes found so far. The forward bias is 0.09 V in regulation and 0.06 V on the stage wells through the disable; the rest comes at the release of the pump (0.68 V on a stage well, 0.71 V on the drivers' switch-gate restore devices) and from those restore devices in the disable (0.72 V). The loop bench's tone magnitudes are not monotonic, so it gives no phase margin yet.
 
+The clock-loss run (`make clockloss`, tt, 3.6 V, no load, clock held low for 5 us) drops RUN 1.30 us (-40 C) and 1.71 us (125 C) after the last edge and holds VOUT within 1.3 mV of GND until the clock returns. After the return VOUT reaches -5.13 V at -40 C but -5.39 V at 125 C, past the -5.15 V that the start-up allows, and the device figures are gate_v 5.45 V, drain_v 9.04 V, dnw_v 5.50 V and forward_v 0.85 V.
+
 The whole run took 32 minutes on 8 cores (1,946 s for the specification rows). The longest single bench was a tran run at tt, 3.6 V, -40 C with no load: 456 s of CPU while seven other runs shared the machine, and 204 to 250 s when fewer did.
 
 ## Running

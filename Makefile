@@ -49,15 +49,14 @@ CLOCKLOSS_TEMPS := -40 125
 clockloss: netlist saves
 	@for temp in $(CLOCKLOSS_TEMPS); do \
 	    dir=build/clockloss/t$$temp; mkdir -p $$dir; \
+	    sed -e '1d' -e 's|^\.include \([sb]\)|.include $(CURDIR)/\1|' benches/clockloss.sp > $$dir/body.sp; \
 	    { echo "negpump clock loss at tt, 3.6 V, $$temp C"; \
 	      echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
 	      echo ".temp $$temp"; \
 	      echo ".param vdd=3.6 vccd=1.95 vref=1.2 iload=0"; \
 	      for cell in $(CELLS); do echo ".include $(CURDIR)/build/netlist/$$cell.spice"; done; \
-	      echo ".include $(CURDIR)/benches/clockloss.sp"; } > $$dir/run.sp; \
-	    (cd $$dir && sed -e '1d' -e 's|^\.include spice/|.include $(CURDIR)/spice/|' -e 's|^\.include build/|.include $(CURDIR)/build/|' \
-	        $(CURDIR)/benches/clockloss.sp > clockloss.sp && sed -i 's|$(CURDIR)/benches/clockloss.sp|clockloss.sp|' run.sp && \
-	        ngspice -b run.sp > run.log 2>&1) || { tail -20 $$dir/run.log; exit 1; }; \
+	      echo ".include body.sp"; } > $$dir/run.sp; \
+	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || { tail -20 $$dir/run.log; exit 1; }; \
 	    echo "clock loss, tt, 3.6 V, $$temp C:"; grep -E '^[a-z_]+ = ' $$dir/run.log; \
 	    $(PYTHON) benches/stress.py --listing $$dir/listing.txt --raw $$dir/stress.raw || exit 1; \
 	done

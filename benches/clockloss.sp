@@ -46,9 +46,13 @@ meas tran vlost max v(vout) from=16u to=21u
 meas tran vafter min v(vout) from=21u to=36u
 meas tran runlow when v(xdut.xloop.run)=1.5 fall=1 from=16u
 let run_fall_us = (runlow - 16e-6) * 1e6
-echo "vout_before_v = $&vbefore"
-echo "vout_lost_max_v = $&vlost"
-echo "vout_after_min_v = $&vafter"
-echo "run_fall_us = $&run_fall_us"
+if runlow > 16e-6 & vbefore < 0 & vafter < 0
+  echo "vout_before_v = $&vbefore"
+  echo "vout_lost_max_v = $&vlost"
+  echo "vout_after_min_v = $&vafter"
+  echo "run_fall_us = $&run_fall_us"
+else
+  echo "clockloss: a measure failed, no figure printed"
+end
 .endc
 .end

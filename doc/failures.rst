@@ -47,4 +47,4 @@ The loop bench's tone magnitudes are not monotonic (at tt and 50 uA: 3.19 at 100
 Output error at 2.5 V
 ---------------------
 
-At 2.5 V the output settles 0.19 to 0.25 V below -5.0 V at tt, with 28 to 50 mV of ripple, while at 3.3 and 3.6 V it is within 84 mV. The cause has not been found; the amplifier's output range at 2.5 V and a low-frequency limit cycle are the first suspects.
+At 2.5 V the output settles 0.19 to 0.25 V below -5.0 V at tt, with 28 to 50 mV of ripple, while at 3.3 and 3.6 V it is within 84 mV. In the regulation window of the tt runs with no load, FB sits at -45 mV with PG at 1.40 V (mid-range) at 2.5 V, and at -15 mV with PG at 2.51 V at 3.6 V. The amplifier therefore leaves a systematic input error of 15 mV (79 mV at the output through the divider) even at 3.6 V, and three times that at 2.5 V, so its gain or its systematic offset at low supply is the first suspect; a low-frequency limit cycle (see the loop entry) is the second.

@@ -16,12 +16,14 @@ The first tran run of the whole circuit, at tt and 50 uA, aborted at 2.84 us wit
 p-well diodes stall the solver
 ------------------------------
 
-A single stage with its driver ran 0.5 us in 253 s with 82,000 time points, and the whole core stopped with a timestep too small. The kit's p-well to deep n-well diode divides its series resistance (900e-12) by the instance area, so at the drawn areas of 100 to 2,500 um2 it adds an internal node tied by about 1e11 S. Its rounding error puts tens of uA of false current on nodes near -5 V and forces femtosecond steps. Every pw2dn instance is now drawn with area 0.01 um2 and its true perimeter, which keeps it as a junction voltage probe with a negligible capacitance. The same stage then ran 0.5 us in 1.0 s with 1,657 time points.
+A single stage with its driver ran 0.5 us in 253 s with 82,000 time points, and the whole core stopped with a timestep too small. The kit's p-well to deep n-well diode divides its series resistance (900e-12) by the instance area, so at the drawn areas of 100 to 2,500 um2 it adds an internal node tied by about 1e11 S. Its rounding error puts tens of uA of false current on nodes near -5 V and forces femtosecond steps. Every pw2dn instance is now drawn with area 0.01 um2 and its true perimeter, which keeps it as a junction voltage probe with a negligible capacitance and forward current. The same stage then ran 0.5 us in 1.0 s with 1,657 time points. The stage carries the lost well capacitance as an estimated 50 fF on each switch well; the drivers' and the pulldown's wells, which sit at a stage output, carry none yet.
 
 Pump clocked while its nodes were held
 --------------------------------------
 
-With the idle ties added, the first run of the whole circuit stopped at 2.45 us with a timestep too small at a stage-2 p-well. RUN had started the clock while VPUMP was still at 1.1 V and the pulldown still held the stage nodes, so the bottom plates swung against the ties and lifted the flying nodes and their wells 0.27 to 0.55 V above GND. The phases are now gated by GO, the pulldown's release signal, so the bottom plates first move when VPUMP is above about 1.5 V and the ties have let go.
+With the idle ties added, the first run of the whole circuit stopped at 2.45 us with a timestep too small at a stage-2 p-well. RUN had started the clock while VPUMP was still at 1.1 V and the pulldown still held the stage nodes, so the bottom plates swung against the ties and lifted the flying nodes and their wells 0.27 to 0.55 V above GND. The phase cores are now gated by GO, the pulldown's release signal, and until GO both bottom plates of every stage follow VPUMP up while the ties hold the top plates at GND, so every flying capacitor is precharged and the first edges after the release are falling ones.
+
+The next run stopped at 5.53 us at a stage-1 input-side well, which an edge of its flying node had kicked 0.27 V above GND through the drain junction: with the diode areas reduced, nothing held the well. The estimated well capacitance and select devices of 2/0.5 instead of 1/0.5 fixed that stop.
 
 Forward-biased p-wells, three attempts
 --------------------------------------
@@ -37,7 +39,7 @@ The open cause is the switch-gate nodes of the drivers, which float between rest
 Driver bench stops at VPUMP 1.2 V
 ---------------------------------
 
-The driver bench at a held VPUMP of 1.2 V stops at 4.6 ns with a timestep too small at pa_n, the output of the first inverter, at the first PA edge; the same bench at 1.9 V runs. The input phases are at VDD levels into inverters on VPUMP, so the PMOS gate sits 2.1 V above its source. The whole circuit never switches the phases below VPUMP 1.45 V, because the pulldown's GO releases them only above that level, so tran is not affected. The cause in the device model is not found, and the low-VPUMP figures are listed as open.
+The driver bench at a held VPUMP of 1.2 V stops at 4.6 ns with a timestep too small at pa_n, the output of the first inverter, at the first PA edge; the same bench at 1.9 V runs. The input phases are at VDD levels into inverters on VPUMP, so the PMOS gate sits 2.1 V above its source. In the whole circuit the phases start only once the pulldown's GO is up, at VPUMP of about 1.45 V at 27 C but about 1.2 V at 125 C, and every tran run of the signoff run, 125 C included, completed. The cause in the device model is not found, and the low-VPUMP figures are listed as open.
 
 Loop gain by tones reads no margin
 ----------------------------------

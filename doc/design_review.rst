@@ -149,7 +149,7 @@ Review of the revised plan
    * - RR-1
      - Pulldown released with RUN lets the load lift VOUT above GND at -40 C.
      - serious
-     - released by a VPUMP detector (about 1.45 V) and latched; the same signal, GO, starts the phases
+     - released by a VPUMP detector (about 1.45 V at 27 C, 1.2 V at 125 C) and latched; the same signal, GO, starts the phases
      - pulldown bench: VOUT at most +8 mV at -40 C, 3.6 V; tran tt: +11 mV
    * - RR-2
      - A body-select pair leaves the well floating over a threshold band.

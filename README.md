@@ -10,7 +10,7 @@ negpump is a regulated -5.0 V negative charge pump for the erase and verify rail
  erroramp <- FB <- divider: VREF - R1a - J - R1b - FB - R2 - VOUT    until VPUMP is up, then gives GO
 ```
 
-RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.45 V the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND.
+RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.45 V (1.2 V at 125 C) the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND.
 
 ## Results
 

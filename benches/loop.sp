@@ -17,26 +17,27 @@ rclk clk_src clk 50
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vccd})
 ren en_src en 50
 
-xdut vdd vccd 0 clk en vref vout fbdiv fbamp negpump_split
+xdut vdd vccd 0 clk en vref vout vsense negpump_split
 
-* tones on a 50 kHz grid, in series between the divider tap and the amplifier,
-* running from the start; the analysis window is 15 to 35 us
-vt1 fbamp t1 sin(0 3m 50k)
-vt2 t1 t2 sin(0 3m 100k)
-vt3 t2 t3 sin(0 3m 150k)
-vt4 t3 t4 sin(0 3m 250k)
-vt5 t4 t5 sin(0 3m 400k)
-vt6 t5 fbdiv sin(0 3m 700k)
+* tones on a 50 kHz grid in series between the rail and the divider's foot,
+* where the source (the rail, 8 kOhm at 100 kHz) is far below the load (the
+* divider, 3 MOhm), so one injection reads the loop gain; window 18 to 38 us
+vt1 vsense t1 sin(0 5m 50k)
+vt2 t1 t2 sin(0 5m 100k)
+vt3 t2 t3 sin(0 5m 150k)
+vt4 t3 t4 sin(0 5m 200k)
+vt5 t4 t5 sin(0 5m 300k)
+vt6 t5 vout sin(0 5m 500k)
 
 * rail
 crail vout 0 200p
 iload 0 vout {iload}
 
-.save v(fbamp) v(fbdiv) v(vout)
+.save v(vsense) v(vout)
 
 .control
 set num_threads=1
-tran 1n 35u
-write loop.raw v(fbamp) v(fbdiv) v(vout)
+tran 1n 38u
+write loop.raw v(vsense) v(vout)
 .endc
 .end

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Phase margin of the regulation loop from the tones of the loop bench.
 
-The bench injects sine tones in series between the divider tap (FBDIV) and
-the amplifier input (FBAMP) and writes both nodes to loop.raw.  The loop gain
-at each tone is T = -V(fbdiv) / V(fbamp); the crossover is interpolated on a
-log frequency axis between the two tones that bracket |T| = 1.
+The bench injects sine tones in series between the rail (VOUT) and the
+divider's foot (VSENSE) and writes both nodes to loop.raw.  The loop gain at
+each tone is T = -V(vout) / V(vsense); the crossover is interpolated on a log
+frequency axis between the two tones that bracket |T| = 1.
 """
 
 import argparse
@@ -16,8 +16,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from stress import StressError, read_raw  # noqa: E402
 
-TONES_HZ = (50e3, 100e3, 150e3, 250e3, 400e3, 700e3)
-WINDOW_S = (15e-6, 35e-6)
+TONES_HZ = (50e3, 100e3, 150e3, 200e3, 300e3, 500e3)
+WINDOW_S = (18e-6, 38e-6)
 STEP_S = 5e-9
 
 
@@ -25,14 +25,24 @@ class LoopError(Exception):
     pass
 
 
-def tone(time, wave, frequency):
-    """Complex amplitude of one tone over a window of whole periods."""
-    phasor = np.exp(-2j * np.pi * frequency * time)
-    return 2.0 * np.mean(wave * phasor)
+def tones_fit(time, wave, tones):
+    """Complex amplitude of each tone, fitted together with a quadratic trend.
+
+    The output still settles slowly in the window, and a trend left in would
+    leak into every tone, so the trend is fitted rather than subtracted.
+    """
+    span = time[-1] - time[0]
+    scaled = (time - time[0]) / span - 0.5
+    columns = [np.ones_like(time), scaled, scaled ** 2]
+    for frequency in tones:
+        columns += [np.cos(2 * np.pi * frequency * time), np.sin(2 * np.pi * frequency * time)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), wave, rcond=None)
+    cosine, sine = solution[3::2], solution[4::2]
+    return cosine - 1j * sine
 
 
 def loop_gain(vectors, tones=TONES_HZ, window=WINDOW_S, step=STEP_S):
-    for name in ("time", "v(fbamp)", "v(fbdiv)"):
+    for name in ("time", "v(vsense)", "v(vout)"):
         if name not in vectors:
             raise LoopError(f"{name} missing from the raw file")
     time = vectors["time"]
@@ -40,20 +50,18 @@ def loop_gain(vectors, tones=TONES_HZ, window=WINDOW_S, step=STEP_S):
     if time[0] > start or time[-1] < stop - step:
         raise LoopError(f"run covers {time[0]:.3g} to {time[-1]:.3g} s, window is {start} to {stop} s")
     grid = np.arange(start, stop, step)
-    amp = np.interp(grid, time, vectors["v(fbamp)"])
-    div = np.interp(grid, time, vectors["v(fbdiv)"])
-    amp -= amp.mean()
-    div -= div.mean()
-    gains = []
+    sense = np.interp(grid, time, vectors["v(vsense)"])
+    rail = np.interp(grid, time, vectors["v(vout)"])
     for frequency in tones:
         periods = frequency * (stop - start)
         if abs(periods - round(periods)) > 1e-6:
             raise LoopError(f"{frequency} Hz is not whole periods of the window")
-        injected = tone(grid, amp, frequency)
-        if abs(injected) < 1e-6:
-            raise LoopError(f"no tone at {frequency} Hz on fbamp")
-        gains.append(-tone(grid, div, frequency) / injected)
-    return np.array(tones), np.array(gains)
+    injected = tones_fit(grid, sense, tones)
+    returned = tones_fit(grid, rail, tones)
+    for frequency, amplitude in zip(tones, injected):
+        if abs(amplitude) < 1e-6:
+            raise LoopError(f"no tone at {frequency} Hz on vsense")
+    return np.array(tones), -returned / injected
 
 
 def margin(tones, gains):

@@ -6,7 +6,11 @@ vvref vref 0 {vref}
 vrun run 0 {vdd}
 vrunb runb 0 0
 vout vout 0 -5
-ipump vpump 0 250u
+
+* pump input as a resistor, 250 uA at 1.9 V. A current source here makes VPUMP
+* jump from below GND to the clamp within one sweep step, so the trip point
+* only resolves to the step and the pass device's drain junction conducts.
+rpump vpump 0 7.6k
 
 xamp 0 fb pg vdd 0 erroramp
 xdiv vref j fb vout runb 0 divider

@@ -50,3 +50,33 @@ Output error at 2.5 V
 ---------------------
 
 At 2.5 V the output settles 0.19 to 0.25 V below -5.0 V at tt, with 28 to 50 mV of ripple, while at 3.3 and 3.6 V it is within 84 mV. In the regulation window of the tt runs with no load, FB sits at -45 mV with PG at 1.40 V (mid-range) at 2.5 V, and at -15 mV with PG at 2.51 V at 3.6 V. The amplifier therefore leaves a systematic input error of 15 mV (79 mV at the output through the divider) even at 3.6 V, and three times that at 2.5 V, so its gain or its systematic offset at low supply is the first suspect; a low-frequency limit cycle (see the loop entry) is the second.
+
+Soft-start target ran ahead of the pump
+---------------------------------------
+
+With J in the middle of R1 (three units on each side), J charged towards a level set partly by FB. During start-up the pump could not follow the target: it only clocks once VPUMP passes the pulldown's detector, and then slews VOUT at about 1 V/us. FB sat 0.2 to 0.35 V high for several microseconds, J rose to 0.78 V against its final 0.60 V, and VOUT overshot to -5.11 V at tt with no load, then crept back through the regulation window as J decayed. Two other cures failed. Holding J at GND until GO deadlocked the start: with J and VOUT both at 0 V the amplifier saw no error and never charged VPUMP. Pulling FB up until GO as well started the pump, but at GO the target was still 0 V, so the loop pulled VPUMP below the level at which the drivers switch, and at ss_cold the run stopped at 6.0 us with the drivers' restore junctions forward-biased by 0.8 V. The fix moves J to one unit from VREF (R1a one unit, R1b five), so a lagging FB moves J by a sixth instead of a half and J's excess reaches VOUT five times instead of 8.3 times. J settles at 1.0 V, and the soft-start capacitor is 16 units of 30 by 30 um (29 pF), a time constant of 2.4 to 2.9 us.
+
+Pump released too close to the drivers' threshold
+-------------------------------------------------
+
+At ss_cold the pulldown's detector released the pump at VPUMP of about 1.45 V. The first cycles drew more than the pass device gave, VPUMP sagged to 1.28 V, where the drivers' inverters at -40 C hardly switch, and the run stopped with a timestep too small at n1. The detector's tap moved from 0.69 to 0.56 of VPUMP, so the release comes at about 1.8 V at 27 C and -40 C and 1.5 V at 125 C. GO is latched, so VPUMP may then settle below the release level.
+
+Regulation loop slow to settle
+------------------------------
+
+The amplifier's lead network (four units between the split tail halves, with 9.2 pF across them) cut its low-frequency transconductance about six times and formed a doublet near 45 kHz. After the start-up overshoot the output crept by 30 mV/us through the regulation window, so the error and ripple read there at 2.5 V (248 mV and 29 mV) were a settling tail. The network is now two units, and a 0.2 pF MIM across R2 from VOUT to FB adds phase lead near the crossover. In the loop bench with a behavioural pump the phase margin is 75 to 82 deg at 0 and 50 uA at the three corners, with the crossover at 88 to 149 kHz.
+
+Offset bench trip points on a grid
+----------------------------------
+
+The offset bench loaded VPUMP with an ideal 250 uA source, so VPUMP jumped from the pass device's forward-biased drain junction straight to the clamp within one 0.5 mV step of the VOUT sweep, and every trip point fell on that grid. A 7.6 kOhm load (250 uA at 1.9 V) replaced the source. The 167.5 mV sample was nevertheless a real offset: each tail source's mismatch was turned into input voltage by the resistance between the tails. Longer tail sources (4/20), a larger input pair (48/1.5, 72 um2 each) and a larger mirror (5/20) bring the 40-sample spread down from 54.7 to 18.1 mV (one sigma of the trip point).
+
+MIM plates reversed in the schematics
+-------------------------------------
+
+The kit's MIM has its top plate (metal 4) on the first terminal. The flying capacitors, couplers and bootstraps had the driver side on that terminal, so their bottom plates, with the larger parasitic to the substrate, sat on the pump nodes and the switch gates, and the 2 % wire loads were on the wrong nets. The layout showed it. Every such MIM now has its bottom plate on the driver side.
+
+Loop bench read the settling, not the loop
+------------------------------------------
+
+The tones were injected between the divider tap and the amplifier input, where the source (the divider, about 480 kOhm) is not small against the load, and the output was still settling in the analysis window, which leaked into every tone. The tones now go in series between the rail and the divider's foot, where the rail's impedance is far below the divider's, and the analysis fits each tone together with a quadratic trend.

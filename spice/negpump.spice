@@ -1,12 +1,12 @@
 * negpump top level
 
 .subckt negpump VDD VCCD GND CLK EN VREF VOUT
-xloop VDD VCCD GND CLK EN VREF VOUT fb fb negpump_split
+xloop VDD VCCD GND CLK EN VREF VOUT VOUT negpump_split
 .ends negpump
 
-* the same circuit with the feedback node in two halves: FBDIV from the divider
-* tap, FBAMP into the amplifier, so that a bench can break the loop there
-.subckt negpump_split VDD VCCD GND CLK EN VREF VOUT FBDIV FBAMP
+* the same circuit with the divider's foot brought out as VSENSE, so that a bench
+* can break the loop between the rail and the divider
+.subckt negpump_split VDD VCCD GND CLK EN VREF VOUT VSENSE
 
 * input level shifters
 xlsclk CLK clkh clkhb VCCD VDD GND lvlshift
@@ -20,8 +20,8 @@ xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 
 * regulation
 xpass VDD vpump pg run runb VREF GND passdev
-xamp GND FBAMP pg VDD GND erroramp
-xdiv VREF j FBDIV VOUT runb GND divider
+xamp GND fb pg VDD GND erroramp
+xdiv VREF j fb VSENSE runb GND divider
 xpd VOUT hold go vpump run runb VDD GND pulldown
 
 * output capacitor, 56 x 1.8 pF, bottom plate on GND

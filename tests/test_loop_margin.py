@@ -29,18 +29,20 @@ def exact_margin(crossover, pole):
 
 def loop_waves(crossover, pole, sign=1.0):
     time = np.arange(0, 46e-6, 2e-9)
-    fbamp = np.full(time.shape, 1e-3)
-    fbdiv = np.full(time.shape, -2e-3)
+    sense = np.full(time.shape, -5.0 + 1e-3)
+    rail = np.full(time.shape, -5.0)
     for k, frequency in enumerate(loop_margin.TONES_HZ):
         amplitude = 3e-3 / (1 + k)
         gain = plant(frequency, crossover, pole)
         phase = 0.3 * k
-        fbamp += amplitude * np.sin(2 * np.pi * frequency * time + phase)
+        sense += amplitude * np.sin(2 * np.pi * frequency * time + phase)
         response = -sign * gain * amplitude
-        fbdiv += np.abs(response) * np.sin(2 * np.pi * frequency * time + phase + np.angle(response))
+        rail += np.abs(response) * np.sin(2 * np.pi * frequency * time + phase + np.angle(response))
     ripple = 2e-3 * np.sin(2 * np.pi * 10e6 * time)
-    return {"time": time, "v(fbamp)": fbamp + ripple, "v(fbdiv)": fbdiv + ripple,
-            "v(vout)": np.full(time.shape, -5.0)}
+    settling = 0.13 * (time / 46e-6) - 0.05 * (time / 46e-6) ** 2
+    rail += settling
+    sense += settling
+    return {"time": time, "v(vsense)": sense + ripple, "v(vout)": rail + ripple}
 
 
 def run_script(tmp_path, data, binary=True):
@@ -81,7 +83,7 @@ def test_first_crossing_in_either_order():
     late = np.array([4.0, 3.0, 2.0, 1.5, 0.5, 0.1]) * np.exp(-1j * np.pi / 2)
     margin_high, crossover_high = loop_margin.margin(tones, late)
     assert 100e3 < crossover_low < 150e3
-    assert 250e3 < crossover_high < 700e3
+    assert 200e3 < crossover_high < 300e3
     assert margin_low == pytest.approx(90.0) and margin_high == pytest.approx(90.0)
 
 
@@ -101,9 +103,9 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     data = loop_waves(200e3, 400e3)
-    del data["v(fbdiv)"]
+    del data["v(vout)"]
     result = run_script(tmp_path, data)
-    assert result.returncode == 1 and "fbdiv" in result.stderr
+    assert result.returncode == 1 and "vout" in result.stderr
 
 
 def test_short_run_fails(tmp_path):

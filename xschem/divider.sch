@@ -8,7 +8,7 @@ C {ipin.sym} -200 -1000 0 0 {name=p_vref lab=VREF}
 C {iopin.sym} -200 -960 0 0 {name=p_j lab=J}
 C {opin.sym} -200 -920 0 0 {name=p_fb lab=FB}
 C {iopin.sym} -200 -880 0 0 {name=p_vout lab=VOUT}
-C {ipin.sym} -200 -840 0 0 {name=p_runb lab=RUNB}
+C {ipin.sym} -200 -840 0 0 {name=p_clr lab=CLR}
 C {iopin.sym} -200 -800 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
 W=1
@@ -17,7 +17,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -1030 0 1 {name=l1 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=J}
 C {lab_pin.sym} 180 -1000 0 0 {name=l3 sig_type=std_logic lab=GND}
 T {1/307: 100k unit, 307 um2 for matching} 140 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -1000 0 0 {name=R2
@@ -26,7 +26,7 @@ L=307
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 -1030 0 1 {name=l4 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 520 -1030 0 1 {name=l4 sig_type=std_logic lab=J}
 C {lab_pin.sym} 520 -970 0 1 {name=l5 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 500 -1000 0 0 {name=l6 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 840 -1000 0 0 {name=R3
@@ -36,7 +36,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 840 -1030 0 1 {name=l7 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 840 -970 0 1 {name=l8 sig_type=std_logic lab=J}
+C {lab_pin.sym} 840 -970 0 1 {name=l8 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 820 -1000 0 0 {name=l9 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 1160 -1000 0 0 {name=R4
 W=1
@@ -44,10 +44,10 @@ L=307
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1160 -1030 0 1 {name=l10 sig_type=std_logic lab=J}
+C {lab_pin.sym} 1160 -1030 0 1 {name=l10 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1160 -970 0 1 {name=l11 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1140 -1000 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {r1b, 3 units} 1100 -955 0 0 0.2 0.2 {}
+T {r1b, 5 units from J: FB moves J by a sixth} 1100 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 -1000 0 0 {name=R5
 W=1
 L=307
@@ -292,13 +292,13 @@ mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l91 sig_type=std_logic lab=c24}
 C {lab_pin.sym} 200 30 0 1 {name=l92 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 180 0 0 0 {name=l93 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C1 model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l94 sig_type=std_logic lab=J}
 C {lab_pin.sym} 520 30 0 1 {name=l95 sig_type=std_logic lab=GND}
-T {72x72: 10.5 pF, 3 us with 270k at J} 460 45 0 0 0.2 0.2 {}
+T {16 x 30x30: 29 pF, 2.4 to 2.8 us at J} 460 45 0 0 0.2 0.2 {}
 C {capa.sym} 840 0 0 0 {name=cw1
 m=1
-value=0.21p
+value=0.6p
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 840 -30 0 1 {name=l96 sig_type=std_logic lab=J}
@@ -319,7 +319,11 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1180 -30 0 1 {name=l98 sig_type=std_logic lab=J}
-C {lab_pin.sym} 1140 0 0 0 {name=l99 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 1140 0 0 0 {name=l99 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 1180 30 0 1 {name=l100 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1180 0 0 1 {name=l101 sig_type=std_logic lab=GND}
-T {1/0.5: 11 pF to GND in 0.1 us} 1100 45 0 0 0.2 0.2 {}
+T {1/0.5: J at GND while RUN is low} 1100 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1480 -30 0 1 {name=l102 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1480 30 0 1 {name=l103 sig_type=std_logic lab=VOUT}
+T {10x10: 0.2 pF across r2, phase lead near the crossover; bottom plate on VOUT} 1420 45 0 0 0.2 0.2 {}

@@ -23,9 +23,9 @@ T {FB} 55 -26 0 1 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VOUT dir=inout}
 L 4 60 0 80 0 {}
 T {VOUT} 55 -6 0 1 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=RUNB dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=CLR dir=in}
 L 4 -80 20 -60 20 {}
-T {RUNB} -55 14 0 0 0.2 0.2 {}
+T {CLR} -55 14 0 0 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=GND dir=inout}
 L 4 60 40 80 40 {}
 T {GND} 55 34 0 1 0.2 0.2 {}

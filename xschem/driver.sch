@@ -311,12 +311,12 @@ C {lab_pin.sym} 1620 -560 0 0 {name=l62 sig_type=std_logic lab=s2_n}
 C {lab_pin.sym} 1660 -530 0 1 {name=l63 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1660 -560 0 1 {name=l64 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -560 0 0 {name=CO1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2120 -590 0 1 {name=l65 sig_type=std_logic lab=s1_p}
-C {lab_pin.sym} 2120 -530 0 1 {name=l66 sig_type=std_logic lab=GOA}
+C {lab_pin.sym} 2120 -590 0 1 {name=l65 sig_type=std_logic lab=GOA}
+C {lab_pin.sym} 2120 -530 0 1 {name=l66 sig_type=std_logic lab=s1_p}
 T {0.8 pF: 90 % of VPUMP onto a 30 um gate} 2060 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -560 0 0 {name=CO2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -590 0 1 {name=l67 sig_type=std_logic lab=s2_p}
-C {lab_pin.sym} 2600 -530 0 1 {name=l68 sig_type=std_logic lab=GOB}
+C {lab_pin.sym} 2600 -590 0 1 {name=l67 sig_type=std_logic lab=GOB}
+C {lab_pin.sym} 2600 -530 0 1 {name=l68 sig_type=std_logic lab=s2_p}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -340 0 0 {name=MRO1
 L=0.5
 W=2
@@ -355,8 +355,8 @@ C {lab_pin.sym} 660 -340 0 0 {name=l74 sig_type=std_logic lab=GOA}
 C {lab_pin.sym} 700 -310 0 1 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 700 -340 0 1 {name=l76 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -340 0 0 {name=CB1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1160 -370 0 1 {name=l77 sig_type=std_logic lab=s1_p}
-C {lab_pin.sym} 1160 -310 0 1 {name=l78 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 1160 -370 0 1 {name=l77 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 1160 -310 0 1 {name=l78 sig_type=std_logic lab=s1_p}
 T {bootstrap: y1 to 2 VPUMP during S1} 1100 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -340 0 0 {name=MY1
 L=0.5
@@ -415,8 +415,8 @@ C {lab_pin.sym} 2580 -340 0 0 {name=l88 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 2620 -310 0 1 {name=l89 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 -340 0 1 {name=l90 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -120 0 0 {name=CX1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -150 0 1 {name=l91 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 200 -90 0 1 {name=l92 sig_type=std_logic lab=GIB}
+C {lab_pin.sym} 200 -150 0 1 {name=l91 sig_type=std_logic lab=GIB}
+C {lab_pin.sym} 200 -90 0 1 {name=l92 sig_type=std_logic lab=x1}
 T {1.15 pF onto the input switch gate} 140 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 -120 0 0 {name=MRI1
 L=0.5
@@ -438,8 +438,8 @@ C {lab_pin.sym} 700 -90 0 1 {name=l95 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 700 -120 0 1 {name=l96 sig_type=std_logic lab=OUT}
 T {restores GIB to OUT while GIA is high} 620 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -120 0 0 {name=CB2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1160 -150 0 1 {name=l97 sig_type=std_logic lab=s2_p}
-C {lab_pin.sym} 1160 -90 0 1 {name=l98 sig_type=std_logic lab=y2}
+C {lab_pin.sym} 1160 -150 0 1 {name=l97 sig_type=std_logic lab=y2}
+C {lab_pin.sym} 1160 -90 0 1 {name=l98 sig_type=std_logic lab=s2_p}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 -120 0 0 {name=MY2
 L=0.5
 W=2
@@ -495,8 +495,8 @@ C {lab_pin.sym} 2580 -120 0 0 {name=l108 sig_type=std_logic lab=s2_n}
 C {lab_pin.sym} 2620 -90 0 1 {name=l109 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 -120 0 1 {name=l110 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CX2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 70 0 1 {name=l111 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 200 130 0 1 {name=l112 sig_type=std_logic lab=GIA}
+C {lab_pin.sym} 200 70 0 1 {name=l111 sig_type=std_logic lab=GIA}
+C {lab_pin.sym} 200 130 0 1 {name=l112 sig_type=std_logic lab=x2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 100 0 0 {name=MRI2
 L=0.5
 W=1

@@ -157,8 +157,8 @@ C {lab_pin.sym} 540 -570 0 1 {name=l43 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 -600 0 1 {name=l44 sig_type=std_logic lab=GND}
 T {2/4: 1:1 into the pmos diode} 460 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -600 0 0 {name=M12
-L=4
-W=4
+L=20
+W=6.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -174,10 +174,10 @@ C {lab_pin.sym} 860 -570 0 1 {name=l45 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 -600 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 -630 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -600 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {4/4: pmos bias diode} 780 -555 0 0 0.2 0.2 {}
+T {6.8/20: diode, 4/6.8 of it into each tail as before} 780 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -600 0 0 {name=M13
-L=4
-W=2
+L=20
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -193,10 +193,10 @@ C {lab_pin.sym} 1180 -570 0 1 {name=l49 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1140 -600 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1180 -630 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {2/4: 1 uA, own source for the degeneration} 1100 -555 0 0 0.2 0.2 {}
+T {4/20: own source for the degeneration, long so its mismatch reaches the input small} 1100 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -600 0 0 {name=M16
-L=4
-W=2
+L=20
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1500 -600 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {2/4: matches M13} 1420 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M1
 L=1.5
-W=32
-nf=2
+W=48
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,11 +231,11 @@ C {lab_pin.sym} 1820 -570 0 1 {name=l57 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 -600 0 0 {name=l58 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1820 -630 0 1 {name=l59 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1820 -600 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {32/1.5 nf=2: 48 um2, near weak inversion for gm} 1740 -555 0 0 0.2 0.2 {}
+T {48/1.5 nf=3: 72 um2 for matching, weak inversion, high vth of the 1.5 bin leaves drain room} 1740 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=M2
 L=1.5
-W=32
-nf=2
+W=48
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -250,7 +250,7 @@ C {lab_pin.sym} 220 -370 0 1 {name=l61 sig_type=std_logic lab=y}
 C {lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=INM}
 C {lab_pin.sym} 220 -430 0 1 {name=l63 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {32/1.5 nf=2: matches M1} 140 -355 0 0 0.2 0.2 {}
+T {48/1.5 nf=3: matches M1} 140 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -400 0 0 {name=R16
 W=0.35
 L=100
@@ -260,7 +260,7 @@ mult=1}
 C {lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 520 -370 0 1 {name=l66 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 500 -400 0 0 {name=l67 sig_type=std_logic lab=GND}
-T {rd, 4 units: low-frequency gm cut about 6 times} 460 -355 0 0 0.2 0.2 {}
+T {rd, 2 units: low-frequency gm cut about 3 times} 460 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 -400 0 0 {name=R17
 W=0.35
 L=100
@@ -268,30 +268,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 840 -430 0 1 {name=l68 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 840 -370 0 1 {name=l69 sig_type=std_logic lab=rd2}
+C {lab_pin.sym} 840 -370 0 1 {name=l69 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 820 -400 0 0 {name=l70 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1160 -400 0 0 {name=R18
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1160 -430 0 1 {name=l71 sig_type=std_logic lab=rd2}
-C {lab_pin.sym} 1160 -370 0 1 {name=l72 sig_type=std_logic lab=rd3}
-C {lab_pin.sym} 1140 -400 0 0 {name=l73 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1480 -400 0 0 {name=R19
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1480 -430 0 1 {name=l74 sig_type=std_logic lab=rd3}
-C {lab_pin.sym} 1480 -370 0 1 {name=l75 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1460 -400 0 0 {name=l76 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C2 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 1 {name=l77 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1800 -370 0 1 {name=l78 sig_type=std_logic lab=tb}
-T {48x48: with C3 9.2 pF, lead zero near 45 kHz} 1740 -355 0 0 0.2 0.2 {}
+T {48x48: with C3 9.2 pF, lead zero near 85 kHz} 1740 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C3 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l79 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 200 -170 0 1 {name=l80 sig_type=std_logic lab=ta}
@@ -313,8 +295,8 @@ C {lab_pin.sym} 840 -230 0 1 {name=l83 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 840 -170 0 1 {name=l84 sig_type=std_logic lab=GND}
 T {wire load, 2 % of a bottom plate} 780 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -200 0 0 {name=M3
-L=8
-W=2
+L=20
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -330,10 +312,10 @@ C {lab_pin.sym} 1180 -230 0 1 {name=l85 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1140 -200 0 0 {name=l86 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1180 -170 0 1 {name=l87 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1180 -200 0 1 {name=l88 sig_type=std_logic lab=GND}
-T {2/8: long for first-stage gain} 1100 -155 0 0 0.2 0.2 {}
+T {5/20: 100 um2, its mismatch is multiplied by the degeneration} 1100 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 -200 0 0 {name=M4
-L=8
-W=2
+L=20
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -349,10 +331,10 @@ C {lab_pin.sym} 1500 -230 0 1 {name=l89 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1460 -200 0 0 {name=l90 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1500 -170 0 1 {name=l91 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1500 -200 0 1 {name=l92 sig_type=std_logic lab=GND}
-T {2/8: mirror diode} 1420 -155 0 0 0.2 0.2 {}
+T {5/20: mirror diode, matches M3} 1420 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -200 0 0 {name=M6
 L=4
-W=10
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -368,7 +350,7 @@ C {lab_pin.sym} 1820 -230 0 1 {name=l93 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1780 -200 0 0 {name=l94 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1820 -170 0 1 {name=l95 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1820 -200 0 1 {name=l96 sig_type=std_logic lab=GND}
-T {10/4 nf=2: ten times M4 at 10 uA, no systematic offset} 1740 -155 0 0 0.2 0.2 {}
+T {16/4 nf=2: gate at y less the drop on M8, so x equals y at balance} 1740 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M8
 L=4
 W=2
@@ -389,10 +371,10 @@ C {lab_pin.sym} 220 30 0 1 {name=l99 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 0 0 1 {name=l100 sig_type=std_logic lab=GND}
 T {2/4 x10: caps the sink at 20 uA} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=M7
-L=4
-W=4
-nf=1
-mult=5
+L=20
+W=34
+nf=5
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -406,9 +388,9 @@ C {lab_pin.sym} 540 30 0 1 {name=l101 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 0 0 0 {name=l102 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 540 -30 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {4/4 x5: 10 uA pull-up} 460 45 0 0 0.2 0.2 {}
+T {34/20 nf=5: five times M12, 10 uA pull-up} 460 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M14
-L=0.5
+L=1
 W=4
 nf=1
 mult=1
@@ -425,9 +407,9 @@ C {lab_pin.sym} 860 30 0 1 {name=l105 sig_type=std_logic lab=lim}
 C {lab_pin.sym} 820 0 0 0 {name=l106 sig_type=std_logic lab=lim}
 C {lab_pin.sym} 860 -30 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 0 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {4/0.5: one pmos threshold} 780 45 0 0 0.2 0.2 {}
+T {4/1: one pmos threshold, leaks little at ff and 125 C} 780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 0 0 0 {name=M15
-L=0.5
+L=1
 W=4
 nf=1
 mult=1
@@ -444,7 +426,7 @@ C {lab_pin.sym} 1180 30 0 1 {name=l109 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1140 0 0 0 {name=l110 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 -30 0 1 {name=l111 sig_type=std_logic lab=lim}
 C {lab_pin.sym} 1180 0 0 1 {name=l112 sig_type=std_logic lab=lim}
-T {4/0.5: own n-well, stops OUT near VDD - 2 V} 1100 45 0 0 0.2 0.2 {}
+T {4/1: own n-well, stops OUT near VDD - 2 V} 1100 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 0 0 0 {name=R13
 W=0.35
 L=110

@@ -297,7 +297,7 @@ mult=1}
 C {lab_pin.sym} 2600 -370 0 1 {name=l73 sig_type=std_logic lab=VPUMP}
 C {lab_pin.sym} 2600 -310 0 1 {name=l74 sig_type=std_logic lab=v1}
 C {lab_pin.sym} 2580 -340 0 0 {name=l75 sig_type=std_logic lab=GND}
-T {5 + 11 x 200 kohm: tap at 0.69 VPUMP} 2540 -295 0 0 0.2 0.2 {}
+T {7 + 9 x 200 kohm: tap at 0.56 VPUMP, so the pump starts with VPUMP near 1.8 V} 2540 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -120 0 0 {name=R14
 W=0.35
 L=200
@@ -332,7 +332,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1640 -150 0 1 {name=l85 sig_type=std_logic lab=v4}
-C {lab_pin.sym} 1640 -90 0 1 {name=l86 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1640 -90 0 1 {name=l86 sig_type=std_logic lab=v5}
 C {lab_pin.sym} 1620 -120 0 0 {name=l87 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 2120 -120 0 0 {name=R18
 W=0.35
@@ -340,7 +340,7 @@ L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2120 -150 0 1 {name=l88 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2120 -150 0 1 {name=l88 sig_type=std_logic lab=v5}
 C {lab_pin.sym} 2120 -90 0 1 {name=l89 sig_type=std_logic lab=v6}
 C {lab_pin.sym} 2100 -120 0 0 {name=l90 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 2600 -120 0 0 {name=R19
@@ -350,7 +350,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2600 -150 0 1 {name=l91 sig_type=std_logic lab=v6}
-C {lab_pin.sym} 2600 -90 0 1 {name=l92 sig_type=std_logic lab=v7}
+C {lab_pin.sym} 2600 -90 0 1 {name=l92 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2580 -120 0 0 {name=l93 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R20
 W=0.35
@@ -358,7 +358,7 @@ L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 70 0 1 {name=l94 sig_type=std_logic lab=v7}
+C {lab_pin.sym} 200 70 0 1 {name=l94 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 200 130 0 1 {name=l95 sig_type=std_logic lab=v8}
 C {lab_pin.sym} 180 100 0 0 {name=l96 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 680 100 0 0 {name=R21
@@ -451,7 +451,7 @@ C {lab_pin.sym} 1660 290 0 1 {name=l121 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 1620 320 0 0 {name=l122 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1660 350 0 1 {name=l123 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1660 320 0 1 {name=l124 sig_type=std_logic lab=GND}
-T {4/1: sinks 1 uA at 0.65 to 0.95 V, trip near 1.5 V at -40 C} 1580 365 0 0 0.2 0.2 {}
+T {4/1: sinks 1 uA at 0.65 to 0.95 V, trip near 1.8 V at -40 C, 1.5 V at 125 C} 1580 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 320 0 0 {name=M9
 L=20
 W=1

@@ -15,12 +15,12 @@ C {ipin.sym} -200 -720 0 0 {name=p_gib lab=GIB}
 C {ipin.sym} -200 -680 0 0 {name=p_hold lab=HOLD}
 C {iopin.sym} -200 -640 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CA model=cap_mim_m3_1 W=30 L=29 MF=17 spiceprefix=X}
-C {lab_pin.sym} 200 -1030 0 1 {name=l1 sig_type=std_logic lab=BA}
-C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 200 -1030 0 1 {name=l1 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=BA}
 T {30/29 x17: 30 pF, 1.7 kohm a stage at 10 MHz} 140 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -1000 0 0 {name=CB model=cap_mim_m3_1 W=30 L=29 MF=17 spiceprefix=X}
-C {lab_pin.sym} 680 -1030 0 1 {name=l3 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 680 -970 0 1 {name=l4 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 680 -1030 0 1 {name=l3 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 680 -970 0 1 {name=l4 sig_type=std_logic lab=BB}
 T {as CA} 620 -955 0 0 0.2 0.2 {}
 C {capa.sym} 1160 -1000 0 0 {name=cw1
 m=1

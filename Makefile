@@ -7,9 +7,10 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/negpump.toml
 PYTHON     ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean pydeps
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted
 
 all: netlist saves
 
@@ -61,10 +62,28 @@ clockloss: netlist saves
 	    $(PYTHON) benches/stress.py --listing $$dir/listing.txt --raw $$dir/stress.raw || exit 1; \
 	done
 
+# pump core layout: drawing, LVS reference without the estimated loads and
+# well diodes, capacitance extraction with the well diodes put back
+layout: netlist
+	@mkdir -p build/layout
+	$(MAGIC) layout/pumpcore.tcl > build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log; exit 1; }
+	$(PYTHON) layout/lvs_reference.py
+	$(MAGIC) layout/pex.tcl > build/layout/pex.log 2>&1 || { tail -20 build/layout/pex.log; exit 1; }
+	$(PYTHON) layout/extracted.py
+
+# tran at tt on the extracted core with its well diodes, outside CI: about 8 minutes
+tran-extracted: netlist layout
+	bash benches/tran_extracted.sh
+
+# doc/pumpcore_layout.png, committed; needs the klayout module of $(PYTHON_EXE)
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
+
 test: pydeps
 	$(PYTHON) -m pytest -q tests
 
-check: netlist saves test
+check: netlist saves test layout
+	signoff run signoff/pumpcore.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -31,7 +31,9 @@ meas dc trip0 when v(vpump)=1.8 cross=1
 
 if trip < 0 & trip0 < 0
   let offset_mv = 1000 * abs(trip - trip0)
+  let trip_error_mv = 1000 * abs(trip0 + 5.0)
   echo "offset_mv = $&offset_mv"
+  echo "trip_error_mv = $&trip_error_mv"
 end
 .endc
 .end

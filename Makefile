@@ -10,7 +10,7 @@ PYTHON     ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle
 
 all: netlist saves
 
@@ -70,6 +70,19 @@ layout: netlist
 	$(PYTHON) layout/lvs_reference.py
 	$(MAGIC) layout/pex.tcl > build/layout/pex.log 2>&1 || { tail -20 build/layout/pex.log; exit 1; }
 	$(PYTHON) layout/extracted.py
+
+# corners beyond the specification's three, outside CI: slow and hot, fast and
+# cold, and passives against transistors, each at 50 uA; results in doc/corners.rst
+CORNERS_EXTRA := slow_hot fast_cold ss_passives_high ff_passives_low
+
+corners: netlist saves
+	@for corner in $(CORNERS_EXTRA); do \
+	    signoff sim signoff/corners.toml tran --corner $$corner --at iload=5e-5 | tee build/corners_$$corner.log; \
+	done
+
+# EN toggled every 20 us at 3.6 V, tt, 50 uA, outside CI: about 15 minutes
+entoggle: netlist saves
+	signoff sim signoff/corners.toml entoggle --corner tt_high --at iload=5e-5
 
 # tran at tt on the extracted core with its well diodes, outside CI: about 8 minutes
 tran-extracted: netlist layout

@@ -21,13 +21,14 @@ xdut vdd vccd 0 clk en vref vout vsense negpump_split
 
 * tones on a 50 kHz grid in series between the rail and the divider's foot,
 * where the source (the rail, 8 kOhm at 100 kHz) is far below the load (the
-* divider, 3 MOhm), so one injection reads the loop gain; window 18 to 38 us
-vt1 vsense t1 sin(0 5m 50k)
-vt2 t1 t2 sin(0 5m 100k)
-vt3 t2 t3 sin(0 5m 150k)
-vt4 t3 t4 sin(0 5m 200k)
-vt5 t4 t5 sin(0 5m 300k)
-vt6 t5 vout sin(0 5m 500k)
+* divider, 3 MOhm), so one injection reads the loop gain; window 18 to 38 us.
+* The low tones are larger because the output's settling leaks into them.
+vt1 vsense t1 sin(0 40m 50k)
+vt2 t1 t2 sin(0 30m 100k)
+vt3 t2 t3 sin(0 20m 150k)
+vt4 t3 t4 sin(0 15m 200k)
+vt5 t4 t5 sin(0 15m 300k)
+vt6 t5 vout sin(0 15m 500k)
 
 * rail
 crail vout 0 200p

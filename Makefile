@@ -10,7 +10,7 @@ PYTHON     ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle model-records
 
 all: netlist saves
 
@@ -83,6 +83,12 @@ corners: netlist saves
 # EN toggled every 20 us at 3.6 V, tt, 50 uA, outside CI: about 15 minutes
 entoggle: netlist saves
 	signoff sim signoff/corners.toml entoggle --corner tt_high --at iload=5e-5
+
+# long records of the real-number model: 2 ms of EN toggled at random from a
+# fixed seed, and VDD ramped from 2.5 to 3.6 V over 1 ms
+model-records:
+	$(PYTHON) model/records.py entoggle --out build/model_records
+	$(PYTHON) model/records.py vddramp --out build/model_records
 
 # tran at tt on the extracted core with its well diodes, outside CI: about 8 minutes
 tran-extracted: netlist layout

@@ -171,3 +171,53 @@ Review of the revised plan
      - serious
      - J held at GND whenever RUN is low
      - clock-loss run: J restarts from GND at both temperature ends; the overshoot at 125 C is listed under DR-12
+
+Review of the corners and the layout
+------------------------------------
+
+Findings of the work on the corners, the loop and the drawn pump core, each with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - CL-1
+     - The soft-start node J sat in the middle of R1, so a lagging FB raised its target: J overshot its final value by 30 %, and VOUT reached -5.11 V at tt with no load, then crept back through the regulation window.
+     - serious
+     - J one unit from VREF (R1a one unit, R1b five), 29 pF, so FB's lag moves J by a sixth
+     - tran tt, no load: J rises monotonically to 1.0 V; VOUT -5.057 V in the window (was -5.094 V and creeping), start-up 10.5 us
+   * - CL-2
+     - At ss_cold the pump was released at VPUMP 1.45 V, sagged to 1.28 V where the drivers barely switch, and the run stopped.
+     - serious
+     - release detector tap from 0.69 to 0.56 of VPUMP: about 1.8 V at 27 and -40 C, 1.5 V at 125 C
+     - pulldown bench: release at 1.74 V (tt); tran ss_cold 2.5 V, 50 uA: -4.993 V, start-up 17.0 us
+   * - CL-3
+     - The amplifier's lead network cut its low-frequency transconductance six times and left a doublet near 45 kHz: a slow settling tail.
+     - moderate
+     - two units between the tails and a 0.2 pF MIM across R2
+     - loop bench with a behavioural pump: 75 to 82 deg over the three corners; whole circuit: 61 to 97 deg where measured (doc/corners.rst)
+   * - CL-4
+     - Tail-current mismatch, multiplied by the resistance between the tails, gave 167.5 mV of output offset; the offset bench's ideal load put trip points on the sweep grid.
+     - serious
+     - longer tails, larger input pair and mirror; a resistive load in the bench
+     - offset bench, 40 samples at tt: 56.0 mV at worst, spread 18.1 mV (was 167.5 and 54.7 mV)
+   * - CL-5
+     - The flying, coupler and bootstrap MIMs had their bottom plates on the pump nodes and switch gates.
+     - moderate
+     - bottom plates on the driver side, in the schematics and the layout
+     - LVS of the drawn core tells the plates apart (it failed against the new schematic until the layout followed)
+   * - CL-6
+     - At 2.5 V the start-up overshoots by 4 to 5 % and its tail is still 30 mV/us in the regulation window.
+     - serious
+     - open; a faster amplifier stalled the release (doc/failures.rst)
+     - make corners: slow_hot -5.249 V, 49.6 mV of ripple; listed
+   * - CL-7
+     - The kit's Magic rules extract no p-well junction, and signoff accepts neither an extraction with the pw2dn diodes put back nor a schematic with them, so the benches cannot simulate the drawn core with its well junctions.
+     - moderate
+     - the signoff run keeps the schematic core; make tran-extracted runs tt on the extracted core with the diodes put back
+     - tran-extracted, tt, 3.3 V, 50 uA: -5.016 V, 11.5 mV of ripple, start-up 9.7 us, efficiency 22.0 %, forward_v 0.72 V; pumpcore's own configuration passes DRC, LVS and its held-VPUMP row on Magic's extraction

@@ -80,3 +80,8 @@ Loop bench read the settling, not the loop
 ------------------------------------------
 
 The tones were injected between the divider tap and the amplifier input, where the source (the divider, about 480 kOhm) is not small against the load, and the output was still settling in the analysis window, which leaked into every tone. The tones now go in series between the rail and the divider's foot, where the rail's impedance is far below the divider's, and the analysis fits each tone together with a quadratic trend.
+
+Faster amplifier stalls the release
+-----------------------------------
+
+At 2.5 V the amplifier slews its output from VDD at about 0.14 V/us, so VPUMP reaches the release level 3 to 4 us after EN and the loop winds up while the pump slews, which leaves a 4 to 5 % start-up overshoot and a slow tail. Tail sources four times stronger (16/20) with a mirror to match (20/20) raised the slew to about 0.5 V/us, but VPUMP then rose at 5 V/us while the bottom plates charged through the drivers before the release, and every tran and loop run stopped with a timestep too small at a driver's first inverter, 0.4 to 0.6 us after EN. The change was taken back. The tail at 2.5 V is open (see the corners document).

@@ -69,7 +69,7 @@ Clock loss
 Loop phase margin
 -----------------
 
-The loop bench injects six tones on a 50 kHz grid between the rail and the divider's foot. In the tt and ss_cold runs of the whole circuit:
+The loop bench injects six tones on a 50 kHz grid between the rail and the divider's foot. In the whole signoff run:
 
 .. list-table::
    :header-rows: 1
@@ -81,18 +81,24 @@ The loop bench injects six tones on a 50 kHz grid between the rail and the divid
      - 89.6
      - 90.3
    * - tt, 50 uA
-     - 143.9
-     - 96.7
+     - 148.4
+     - 97.0
    * - ss_cold, no load
      - below 50
-     - not measured: the loop gain at 50 kHz is 0.99, the lowest tone
+     - not measured: the loop gain at 50 kHz, the lowest tone, is 0.99
    * - ss_cold, 50 uA
-     - 114.8
-     - 60.9
+     - 122.2
+     - 70.3
+   * - ff_hot, no load
+     - 102.6
+     - 114.2
+   * - ff_hot, 50 uA
+     - 133.5
+     - 107.6
 
-The bench's window of 20 us cannot resolve a tone below 50 kHz, and the output's settling leaks into the 50 kHz tone, which is why the low tones are the largest (40 mV). With a behavioural pump the loop bench gives 75 to 82 deg with the crossover at 88 to 149 kHz over the three corners.
+The bench's window of 20 us cannot resolve a tone below 50 kHz, and the output's settling leaks into the 50 kHz tone, which is why the low tones are the largest (40 mV). With a behavioural pump the loop block bench gives 75 to 82 deg with the crossover at 88 to 149 kHz over the three corners.
 
 Mismatch
 --------
 
-The offset bench (40 samples at tt, amplifier, divider and pass device at DC) gives 56.0 mV at worst (sample 22) and a trip-point spread of 18.1 mV (one sigma), against the plan's 50 mV budget and the specification's 150 mV.
+The offset bench (40 samples at tt, amplifier, divider and pass device at DC) gives 30.9 mV at worst (sample 17) in the signoff run, against the plan's 50 mV budget and the specification's 150 mV.

@@ -24,7 +24,7 @@ Review of the plan
      - Loop phase margin of 3 to 20 deg with a dominant Miller pole.
      - serious
      - Miller capacitor with a series resistor, and a lead network between the amplifier's two tail halves against the divider's own lag
-     - loop block bench with a behavioural pump: 52.8 deg at worst (ff_hot, 50 uA). Row loop_phase_margin in the signoff run: not measured, because the tone magnitudes of the whole-circuit loop bench are not monotonic and its ss_cold runs stop (listed)
+     - loop block bench with a behavioural pump: 52.8 deg at worst (ff_hot, 50 uA). Row loop_phase_margin in the signoff run: 70.3 to 114.2 deg at five of its six points; ss_cold with no load crosses below the bench's lowest tone and is listed (see CL-3)
    * - DR-3
      - 5 to 50 uA step undershoots 350 to 700 mV.
      - serious
@@ -149,7 +149,7 @@ Review of the revised plan
    * - RR-1
      - Pulldown released with RUN lets the load lift VOUT above GND at -40 C.
      - serious
-     - released by a VPUMP detector (about 1.45 V at 27 C, 1.2 V at 125 C) and latched; the same signal, GO, starts the phases
+     - released by a VPUMP detector (about 1.45 V at 27 C, 1.2 V at 125 C, since raised to 1.8 V, see CL-2) and latched; the same signal, GO, starts the phases
      - pulldown bench: VOUT at most +8 mV at -40 C, 3.6 V; tran tt: +11 mV
    * - RR-2
      - A body-select pair leaves the well floating over a threshold band.
@@ -165,7 +165,7 @@ Review of the revised plan
      - The loop arithmetic gave 35 to 37 deg, and the crossover moves with load.
      - serious
      - zero below the lowest crossover, lead network in the amplifier
-     - row loop_phase_margin at 0 and 50 uA: not measured yet (listed)
+     - row loop_phase_margin at 0 and 50 uA: 70.3 deg at worst where measured; ss_cold, no load listed
    * - RR-5
      - J not held after a lost clock.
      - serious
@@ -200,12 +200,12 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
      - The amplifier's lead network cut its low-frequency transconductance six times and left a doublet near 45 kHz: a slow settling tail.
      - moderate
      - two units between the tails and a 0.2 pF MIM across R2
-     - loop bench with a behavioural pump: 75 to 82 deg over the three corners; whole circuit: 61 to 97 deg where measured (doc/corners.rst)
+     - loop bench with a behavioural pump: 75 to 82 deg over the three corners; whole circuit in the signoff run: 70.3 to 114.2 deg at five of six points, ss_cold with no load below the lowest tone (listed)
    * - CL-4
      - Tail-current mismatch, multiplied by the resistance between the tails, gave 167.5 mV of output offset; the offset bench's ideal load put trip points on the sweep grid.
      - serious
      - longer tails, larger input pair and mirror; a resistive load in the bench
-     - offset bench, 40 samples at tt: 56.0 mV at worst, spread 18.1 mV (was 167.5 and 54.7 mV)
+     - offset bench, 40 samples at tt: 56.0 mV at worst with four units between the tails, 30.9 mV with two in the signoff run (was 167.5 mV)
    * - CL-5
      - The flying, coupler and bootstrap MIMs had their bottom plates on the pump nodes and switch gates.
      - moderate

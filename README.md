@@ -7,47 +7,62 @@ negpump is a regulated -5.0 V negative charge pump for the erase and verify rail
                                  ^ GO                       | VPUMP feeds drivers and bottom plates
  VDD -> passdev -> VPUMP (200 pF, clamp 2.3 V) -------------+
           ^ PG                                        pulldown: holds VOUT and every stage node at GND
- erroramp <- FB <- divider: VREF - R1a - J - R1b - FB - R2 - VOUT    until VPUMP is up, then gives GO
+ erroramp <- FB <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP is up, then gives GO
 ```
 
-RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.45 V (1.2 V at 125 C) the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND.
+RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node, 29 pF) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.8 V (1.5 V at 125 C) the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND. A 0.2 pF MIM across the divider's lower leg adds phase lead near the loop's crossover.
+
+The control logic (rtl/negpump_ctrl.sv, 1.8 V, sky130hd) synchronises an enable request, drives EN and raises READY 257 clocks later. The real-number model (model/negpump.sv) is characterised from the blocks at each corner by the `model` bench.
 
 ## Results
 
-All figures are from the schematic (leaf cells netlisted from xschem, estimated wire loads, no layout extracted), from the whole signoff run of `make check` on 8 cores. The typical value is at tt, 3.3 V, 27 C and 50 uA unless the row names another point. The worst is over every point that the row names at tt, ss_cold (2.5 V, -40 C) and ff_hot (3.6 V, 125 C).
+Figures marked *schematic* come from the whole signoff run of `make check` on 8 cores (leaf cells netlisted from xschem, estimated wire loads); figures marked *extracted* from `make tran-extracted`, the tran bench at tt, 3.3 V, 50 uA on the drawn pump core extracted by Magic with its p-well diodes put back. The typical value is at tt, 3.3 V, 27 C and 50 uA unless the row names another point. The worst is over every point that the row names at tt, ss_cold (ss, 2.5 V, -40 C, low resistors and MIM) and ff_hot (ff, 3.6 V, 125 C, high resistors and MIM).
 
-| Figure | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| Output voltage, 50 uA | -5.15 to -4.85 V | -5.050 V | -5.083 V, ss_cold | met |
-| Output error, 0 to 50 uA, 2.5 to 3.6 V | 150 mV | 42 mV (3.6 V, 50 uA) | 248 mV, tt 2.5 V no load | missed |
-| Offset of amplifier and divider, 40 samples | 150 mV | | 167.5 mV, sample 22 | missed |
-| Ripple, 50 uA | 25 mV | 8.7 mV (3.6 V) | 49.6 mV, ss_cold 2.5 V | missed |
-| Start-up to 2 %, 50 uA | 20 us | 12.8 us | 18.1 us, ss_cold 2.5 V | met |
-| Load-step undershoot, 5 to 50 uA | 300 mV | 139 mV (3.6 V) | 575 mV, ss_cold 2.5 V | missed |
-| Load-step recovery | 10 us | 1.9 us (2.5 V) | 2.9 us, ff_hot 3.6 V | met |
-| Loop phase margin | 45 deg | | not measured (see below) | open |
-| Efficiency, 50 uA | 20 % | 20.8 % (3.6 V), 35.2 % (2.5 V) | 18.9 %, ff_hot 3.6 V | missed |
-| Supply current, no load, 3.3 V | 250 uA | 166.6 uA | | met |
-| Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.20 V (3.6 V, 125 C) | 5.36 V, ss_cold 125 C | met |
-| Drain and junction voltage | 10.5 V | 8.80 V (3.6 V, 125 C) | 8.94 V, ss_cold 125 C | met |
-| p-well and deep n-well reverse voltage | 10.5 V | 5.26 V (3.6 V, 125 C) | 5.43 V, ss_cold 125 C | met |
-| Junction forward bias | 0.2 V | 0.84 V (3.6 V, -40 C) | 0.84 V, ff_hot -40 C | missed |
-| Model against transistors | 50 mV | | model not built | open |
-| Control logic rows | | | logic not built | open |
+| Figure | Limit | tt, schematic | tt, extracted | Worst, schematic, where | Status |
+|---|---|---|---|---|---|
+| Output voltage, 50 uA | -5.15 to -4.85 V | -5.034 V | -5.016 V | -5.045 V, ff_hot | met |
+| Output error, 0 to 50 uA, 2.5 to 3.6 V | 150 mV | 33.9 mV | 16.4 mV | 178.3 mV, ff_hot 2.5 V no load | missed |
+| Offset of amplifier and divider, 40 samples | 150 mV | | | 30.9 mV, sample 17 | met |
+| Ripple, 50 uA | 25 mV | 13.5 mV | 11.5 mV | 31.3 mV, tt 2.5 V | missed |
+| Start-up to 2 %, 50 uA | 20 us | 10.9 us | 9.7 us | 17.0 us, ss_cold 2.5 V | met |
+| Load-step undershoot, 5 to 50 uA | 300 mV | 146 mV (3.6 V) | | 385 mV, ss_cold 2.5 V | missed |
+| Load-step recovery | 10 us | 0 us (3.6 V) | | 1.3 us, tt 2.5 V | met |
+| Loop phase margin, 0 and 50 uA | 45 deg | 90.3 / 97.0 deg | | 70.3 deg, ss_cold 50 uA; ss_cold no load not measured | open |
+| Efficiency, 50 uA | 20 % | 23.5 % | 22.0 % | 19.95 %, ff_hot 3.6 V | missed |
+| Supply current, no load, 3.3 V | 250 uA | 161.0 uA | | | met |
+| Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.16 V (3.6 V) | 5.31 V (3.3 V) | 5.31 V, ss_cold 125 C | met |
+| Drain and junction voltage | 10.5 V | 8.71 V (3.6 V) | 8.61 V (3.3 V) | 8.87 V, ss_cold 125 C | met |
+| p-well and deep n-well reverse voltage | 10.5 V | 5.18 V (3.6 V) | 5.34 V (3.3 V) | 5.36 V, ss_cold 125 C | met |
+| Junction forward bias | 0.2 V | 0.84 V (3.6 V, -40 C) | 0.72 V (3.3 V) | 0.85 V, ss_cold -40 C | missed |
+| Model against transistors, 50 uA | 50 mV | 81.4 mV (model -4.952 V, transistors -5.034 V) | | 81.4 mV, tt (16.8 mV at ss_cold) | missed |
+| Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
+| Control logic: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 19.1 ns, 0.12 ns, 0 | | | met |
 
-The stretch figures are 35.2 % efficiency at 2.5 V (met, 35 %) and 8.7 to 49.6 mV of ripple (missed, 10 mV). signoff/pending lists every unmet row with its figure, and doc/failures.rst gives the causes found so far. The forward bias is 0.09 V in regulation and 0.06 V on the stage wells through the disable; the rest comes at the release of the pump (0.68 V on a stage well, 0.71 V on the drivers' switch-gate restore devices) and from those restore devices in the disable (0.72 V). The loop bench's tone magnitudes are not monotonic, so it gives no phase margin yet.
+The stretch figures are 35.3 % efficiency at 2.5 V (met, 35 %) and 6.6 to 31.3 mV of ripple (missed, 10 mV). The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is at most 1.7 mV against its 30 mV budget. signoff/pending lists every unmet row with its figure, doc/failures.rst gives the causes found, and doc/corners.rst the runs beyond the three corners.
 
-The clock-loss run (`make clockloss`, tt, 3.6 V, no load, clock held low for 5 us) drops RUN 1.30 us (-40 C) and 1.71 us (125 C) after the last edge and holds VOUT within 1.3 mV of GND until the clock returns. After the return VOUT reaches -5.13 V at -40 C but -5.39 V at 125 C, past the -5.15 V that the start-up allows, and the device figures are gate_v 5.45 V, drain_v 9.04 V, dnw_v 5.50 V and forward_v 0.85 V.
+Every miss but the junction forward bias and the efficiency at ff_hot comes from 2.5 V, where the amplifier slews its output from VDD at about 0.14 V/us, the loop winds up while the pump slews, and the start-up overshoots by 3 to 5 % with a tail still decaying in the regulation window and at the load step. The forward bias is 0.09 V in regulation; the rest comes at the release of the pump (stage wells) and from the drivers' gate restore devices in the disable.
 
-The whole run took 32 minutes on 8 cores (1,946 s for the specification rows). The longest single bench was a tran run at tt, 3.6 V, -40 C with no load: 456 s of CPU while seven other runs shared the machine, and 204 to 250 s when fewer did.
+The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core, because sign-off accepts no extraction that carries the p-well junctions (listed).
+
+The clock-loss run (`make clockloss`) was last made before the soft start and the release level changed: VOUT reached -5.13 V at -40 C and -5.39 V at 125 C after the clock's return (listed).
+
+In a fresh clone `.ci/run` passed (SIGNOFF PASS for the pump core, SIGNOFF OPEN for negpump) with `make check` taking 2,567 s on 8 cores: 2,032 s for negpump's rows and 331 s for its three planted faults, after the pump core's own run. The longest single bench was the tran run at ss_cold, 3.6 V, 50 uA: 362 s of analysis time with seven other runs sharing the machine.
+
+![pump core layout](doc/pumpcore_layout.png)
 
 ## Running
 
-    make tran       # netlists from xschem, then the transient bench at tt and 50 uA
-    make check      # the project's own tests, then the whole signoff run
-    make clockloss  # outside CI: clock stopped 5 us with EN high, 3.6 V, -40 and 125 C
+    make tran            # netlists from xschem, then the transient bench at tt and 50 uA
+    make check           # the project's own tests, the layout, then both signoff runs
+    make layout          # the pump core's layout, its LVS reference and its extraction
+    make layout-png      # doc/pumpcore_layout.png
+    make tran-extracted  # outside CI: tran at tt on the extracted core
+    make corners         # outside CI: slow and hot, fast and cold, passives against transistors
+    make entoggle        # outside CI: EN toggled every 20 us at 3.6 V
+    make clockloss       # outside CI: clock stopped 5 us with EN high, 3.6 V, -40 and 125 C
+    make model-records   # outside CI: 2 ms of random EN and a slow VDD ramp on the model
 
-The project needs the `signoff` tool on the PATH, with ngspice 45, xschem and the SKY130 PDK under `$PDK_ROOT`. The make targets install the Python packages that the measurement scripts and their tests use (numpy, pytest) where they are missing. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic, netgen, KLayout, Icarus, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. The make targets install the Python packages that the measurement scripts and their tests use (numpy, pytest) where they are missing. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Layout of the sources
 
@@ -55,7 +70,10 @@ The project needs the `signoff` tool on the PATH, with ngspice 45, xschem and th
 |---|---|
 | xschem/ | leaf cells: lvlshift, clkgen, driver, stage, passdev, erroramp, divider, pulldown |
 | spice/ | pumpcore (three drivers and three stages) and negpump, the top level |
-| benches/ | tran, loadstep, offset, loop and clockloss decks; stress.py and loop_margin.py read their results |
+| benches/ | tran, loadstep, offset, loop, clockloss, entoggle and pumpcore decks; stress.py and loop_margin.py read their results |
 | benches/blocks/ | one bench for each leaf cell, run with `ngspice -b` from the project's root |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures log |
+| layout/ | the Magic script that draws the pump core, its LVS reference, extraction and picture |
+| model/ | the real-number model and the bench that characterises it |
+| rtl/, tb/, flow/ | the control logic, its Icarus benches and its OpenROAD flow |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures log and the corners |

@@ -77,7 +77,9 @@ CORNERS_EXTRA := slow_hot fast_cold ss_passives_high ff_passives_low
 
 corners: netlist saves
 	@for corner in $(CORNERS_EXTRA); do \
-	    signoff sim signoff/corners.toml tran --corner $$corner --at iload=5e-5 | tee build/corners_$$corner.log; \
+	    signoff sim signoff/corners.toml tran --corner $$corner --at iload=5e-5 > build/corners_$$corner.log 2>&1 \
+	        || { cat build/corners_$$corner.log; exit 1; }; \
+	    cat build/corners_$$corner.log; \
 	done
 
 # EN toggled every 20 us at 3.6 V, tt, 50 uA, outside CI: about 15 minutes

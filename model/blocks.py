@@ -213,7 +213,7 @@ vout3 out3 0 -5.0
 vclr clr 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xdiv3 vref3 j3 fb3 out3 clr 0 divider
 
-* a 0.1 V step of the output, which reaches FB at once through the lead capacitor
+* a 0.1 V step of the output, which reaches FB at once through the feed-forward capacitor
 vref4 ref4 0 {vref}
 rref4 ref4 vref4 1k
 vout4 out4 0 pwl(0 -5.0 20u -5.0 20.002u -5.1)

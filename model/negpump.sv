@@ -44,7 +44,7 @@ module negpump_model #(
     parameter real AMP_POLE2_HZ    = 10.0e6,
 
     // divider: J = J_ZERO_V + TAP_J VOUT, FB = J + TAP_FB (VOUT - J) behind a lag,
-    // with a share of every output step passed at once by the lead capacitor
+    // with a share of every output step passed at once by the feed-forward capacitor
     parameter real J_ZERO_V        = 1.1609,
     parameter real TAP_J           = 0.03257,
     parameter real TAP_FB          = 0.16667,

@@ -303,7 +303,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 840 -30 0 1 {name=l96 sig_type=std_logic lab=J}
 C {lab_pin.sym} 840 30 0 1 {name=l97 sig_type=std_logic lab=GND}
-T {wire load, 2 % of C1 bottom plate} 780 45 0 0 0.2 0.2 {}
+T {wire load on J, 2 % of C1, whose bottom plate is on GND} 780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M1
 L=0.5
 W=1

@@ -465,8 +465,8 @@ C {lab_pin.sym} 520 170 0 1 {name=l122 sig_type=std_logic lab=z3}
 C {lab_pin.sym} 520 230 0 1 {name=l123 sig_type=std_logic lab=z}
 C {lab_pin.sym} 500 200 0 0 {name=l124 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=C1 model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 170 0 1 {name=l125 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 840 230 0 1 {name=l126 sig_type=std_logic lab=z}
+C {lab_pin.sym} 840 170 0 1 {name=l125 sig_type=std_logic lab=z}
+C {lab_pin.sym} 840 230 0 1 {name=l126 sig_type=std_logic lab=OUT}
 T {72x72: cc 10.4 pF, zero near 35 kHz with rz} 780 245 0 0 0.2 0.2 {}
 C {capa.sym} 1160 200 0 0 {name=cw1
 m=1

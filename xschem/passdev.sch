@@ -41,7 +41,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 840 -1030 0 1 {name=l7 sig_type=std_logic lab=VPUMP}
 C {lab_pin.sym} 840 -970 0 1 {name=l8 sig_type=std_logic lab=GND}
-T {wire load, 2 % of C1 bottom plate} 780 -955 0 0 0.2 0.2 {}
+T {wire load on VPUMP, 2 % of C1, whose bottom plate is on GND} 780 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -1000 0 0 {name=M2
 L=0.5
 W=2
@@ -253,8 +253,8 @@ C {lab_pin.sym} 1800 -430 0 1 {name=l71 sig_type=std_logic lab=rs18}
 C {lab_pin.sym} 1800 -370 0 1 {name=l72 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1780 -400 0 0 {name=l73 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -230 0 1 {name=l74 sig_type=std_logic lab=VPUMP}
-C {lab_pin.sym} 200 -170 0 1 {name=l75 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 200 -230 0 1 {name=l74 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 200 -170 0 1 {name=l75 sig_type=std_logic lab=VPUMP}
 T {10x10: 0.2 pF lead, catches fast rises of VPUMP} 140 -155 0 0 0.2 0.2 {}
 C {capa.sym} 520 -200 0 0 {name=cw2
 m=1

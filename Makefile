@@ -7,10 +7,12 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIG     := signoff/negpump.toml
 PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle model-records
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle model-records \
+        plotdeps plots plot-startup plot-loadstep plot-efficiency plot-loop
 
 all: netlist saves
 
@@ -99,6 +101,40 @@ tran-extracted: netlist layout
 # doc/pumpcore_layout.png, committed; needs the klayout module of $(PYTHON_EXE)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
+
+# datasheet plots, outside CI: runs under build/plots, pictures committed in doc/.
+# signoff sim exits 1 whenever a row is missed, so its exit is ignored and
+# doc/plots.py fails instead on any figure or file that a run did not leave
+PLOTS_SIM      := signoff sim $(CONFIG)
+EFFICIENCY_VDD := 2.5,2.8,3.1,3.3,3.6
+
+plotdeps: pydeps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
+plots: plot-startup plot-loadstep plot-efficiency plot-loop layout-png
+
+# temp is pinned because a row at 3.6 V adds both temperature ends to every point
+plot-startup: netlist saves plotdeps
+	-$(PLOTS_SIM) tran -j 1 --corner tt --at vdd=3.3 --at iload=5e-5 --at temp=27 --out build/plots/startup
+	$(PYTHON) doc/plots.py startup
+
+plot-loadstep: netlist saves plotdeps
+	-$(PLOTS_SIM) loadstep -j 1 --corner tt --at vdd=3.3 --at temp=27 --out build/plots/loadstep
+	$(PYTHON) doc/plots.py loadstep
+
+# 15 tran runs of 3 to 6 minutes
+plot-efficiency: netlist saves plotdeps
+	-$(PLOTS_SIM) tran -j 3 --corner tt --at vdd=$(EFFICIENCY_VDD) --at iload=5e-5 --at temp=27 --out build/plots/efficiency/tt
+	-$(PLOTS_SIM) tran -j 3 --corner ss_cold --at vdd=$(EFFICIENCY_VDD) --at iload=5e-5 --at temp=-40 --out build/plots/efficiency/ss_cold
+	-$(PLOTS_SIM) tran -j 3 --corner ff_hot --at vdd=$(EFFICIENCY_VDD) --at iload=5e-5 --at temp=125 --out build/plots/efficiency/ff_hot
+	$(PYTHON) doc/plots.py efficiency
+
+# ss_cold runs at 50 uA alone, because its no-load crossover is below the lowest tone
+plot-loop: netlist saves plotdeps
+	-$(PLOTS_SIM) loop -j 2 --corner tt --at iload=0,5e-5 --out build/plots/loop/tt
+	-$(PLOTS_SIM) loop -j 1 --corner ss_cold --at iload=5e-5 --out build/plots/loop/ss_cold
+	-$(PLOTS_SIM) loop -j 2 --corner ff_hot --at iload=0,5e-5 --out build/plots/loop/ff_hot
+	$(PYTHON) doc/plots.py loop
 
 test: pydeps
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,7 @@ iload 0 vout pwl(0 5u 15.5u 5u 15.6u 50u)
 .control
 set num_threads=1
 tran 1n 25.5u
+write loadstep.raw v(vout)
 
 let vbefore = 1
 let vpeak = 1

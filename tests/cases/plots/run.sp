@@ -1,0 +1,10 @@
+* run at {corner}, {vdd} V, {temp} C
+.param MC_MM_SWITCH=0
+.option seed=1
+.temp {temp}
+.param vdd={vdd}
+.param vccd=1.6
+.param vref=1.2
+.param iload={iload}
+.include cells.spice
+.end

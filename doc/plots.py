@@ -24,6 +24,7 @@ SETTLE_SHARE = 0.02
 EFFICIENCY_VDD = (2.5, 2.8, 3.1, 3.3, 3.6)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMPS = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
+CORNER_PROCESS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
 LOOP_POINTS = (("tt", 0.0), ("tt", 5e-5), ("ss_cold", 5e-5), ("ff_hot", 0.0), ("ff_hot", 5e-5))
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -105,32 +106,32 @@ def read_tones(path):
 # run folders
 
 def run_setup(folder):
-    """(corner, {parameter: value}) of one run, from the deck that signoff wrote."""
+    """(process, {parameter: value}) of one run, from the deck that signoff wrote."""
     deck = Path(folder) / "run.sp"
-    corner = None
+    process = None
     params = {}
     for line_number, line in enumerate(read_text(deck).splitlines(), 1):
         match = CORNER_LINE.match(line)
-        if match and corner is None:
-            corner = match.group(1)
+        if match and process is None:
+            process = match.group(1)
         match = PARAM_LINE.match(line) or TEMP_LINE.match(line)
         if match and match.re is PARAM_LINE:
             params.setdefault(match.group(1).lower(), number(match.group(2), deck, line_number))
         elif match:
             params.setdefault("temp", number(match.group(1), deck, line_number))
-    if corner is None:
-        raise PlotError(f"{deck}: no corner named")
-    return corner, params
+    if process is None:
+        raise PlotError(f"{deck}: no process named")
+    return process, params
 
 
 def find_run(out, bench, corner, **wanted):
-    """The one run folder of OUT/**/spec/BENCH/* at this corner and these parameters."""
+    """The one run folder of OUT/**/spec/BENCH/* at this corner's process and these parameters."""
     found = []
     for folder in sorted(Path(out).glob(f"**/spec/{bench}/*/")):
         if not (folder / "run.sp").exists():
             continue
-        run_corner, params = run_setup(folder)
-        if run_corner != corner:
+        process, params = run_setup(folder)
+        if process != CORNER_PROCESS[corner]:
             continue
         if all(name in params and math.isclose(params[name], value, rel_tol=1e-9, abs_tol=1e-12)
                for name, value in wanted.items()):

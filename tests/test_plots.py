@@ -13,7 +13,7 @@ def make_run(out, bench, name, corner, vdd, temp, iload, log=""):
     folder = out / "spec" / bench / name
     folder.mkdir(parents=True)
     deck = (CASES / "run.sp").read_text()
-    (folder / "run.sp").write_text(deck.format(corner=corner, vdd=vdd, temp=temp, iload=iload))
+    (folder / "run.sp").write_text(deck.format(process=plots.CORNER_PROCESS[corner], vdd=vdd, temp=temp, iload=iload))
     (folder / "run.log").write_text(log)
     return folder
 
@@ -83,7 +83,7 @@ def test_no_tones():
 def test_run_found_by_its_deck(tmp_path):
     low = make_run(tmp_path, "tran", "b", "ss_cold", 2.5, -40.0, 5e-05)
     high = make_run(tmp_path, "tran", "a", "ss_cold", 3.6, -40.0, 5e-05)
-    assert plots.run_setup(low) == ("ss_cold", {"mc_mm_switch": 0.0, "temp": -40.0, "vdd": 2.5,
+    assert plots.run_setup(low) == ("ss", {"mc_mm_switch": 0.0, "temp": -40.0, "vdd": 2.5,
                                                 "vccd": 1.6, "vref": 1.2, "iload": 5e-05})
     assert plots.find_run(tmp_path, "tran", "ss_cold", vdd=2.5, iload=5e-5) == low
     assert plots.find_run(tmp_path, "tran", "ss_cold", vdd=3.6, iload=5e-5) == high

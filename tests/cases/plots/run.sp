@@ -1,4 +1,4 @@
-* run at {corner}, {vdd} V, {temp} C
+* run at {process}, {vdd} V, {temp} C, res low, cap low
 .param MC_MM_SWITCH=0
 .option seed=1
 .temp {temp}

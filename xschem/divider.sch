@@ -323,7 +323,7 @@ C {lab_pin.sym} 1140 0 0 0 {name=l99 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 1180 30 0 1 {name=l100 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1180 0 0 1 {name=l101 sig_type=std_logic lab=GND}
 T {1/0.5: J at GND while RUN is low} 1100 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 1 {name=l102 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1480 30 0 1 {name=l103 sig_type=std_logic lab=VOUT}
-T {10x10: 0.2 pF across r2, phase lead near the crossover; bottom plate on VOUT} 1420 45 0 0 0.2 0.2 {}
+T {14x14: 0.4 pF across r2, zero near 160 kHz gives the phase lead at the crossover; bottom plate on VOUT} 1420 45 0 0 0.2 0.2 {}

@@ -189,11 +189,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -570 0 1 {name=l49 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1180 -570 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1140 -600 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1180 -630 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {4/20: own source for the degeneration, long so its mismatch reaches the input small} 1100 -555 0 0 0.2 0.2 {}
+T {4/20: long, so the tail noise and mismatch stay small} 1100 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -600 0 0 {name=M16
 L=20
 W=4
@@ -208,11 +208,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -570 0 1 {name=l53 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1500 -570 0 1 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 -600 0 0 {name=l54 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1500 -630 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1500 -600 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {2/4: matches M13} 1420 -555 0 0 0.2 0.2 {}
+T {4/20: second half of the tail, matches M13} 1420 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M1
 L=1.5
 W=48
@@ -229,7 +229,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1820 -570 0 1 {name=l57 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 -600 0 0 {name=l58 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1820 -630 0 1 {name=l59 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1820 -630 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1820 -600 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {48/1.5 nf=3: 72 um2 for matching, weak inversion, high vth of the 1.5 bin leaves drain room} 1740 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=M2
@@ -248,52 +248,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -370 0 1 {name=l61 sig_type=std_logic lab=y}
 C {lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 220 -430 0 1 {name=l63 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 220 -430 0 1 {name=l63 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {48/1.5 nf=3: matches M1} 140 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 -400 0 0 {name=R16
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 520 -370 0 1 {name=l66 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 500 -400 0 0 {name=l67 sig_type=std_logic lab=GND}
-T {rd, 2 units: low-frequency gm cut about 3 times} 460 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 -400 0 0 {name=R17
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 840 -430 0 1 {name=l68 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 840 -370 0 1 {name=l69 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 820 -400 0 0 {name=l70 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C2 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -430 0 1 {name=l77 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 1800 -370 0 1 {name=l78 sig_type=std_logic lab=tb}
-T {48x48: with C3 9.2 pF, lead zero near 85 kHz} 1740 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C3 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -230 0 1 {name=l79 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 200 -170 0 1 {name=l80 sig_type=std_logic lab=ta}
-T {48x48: turned over, so both tails see a bottom plate} 140 -155 0 0 0.2 0.2 {}
-C {capa.sym} 520 -200 0 0 {name=cw2
-m=1
-value=0.09p
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 520 -230 0 1 {name=l81 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 520 -170 0 1 {name=l82 sig_type=std_logic lab=GND}
-T {wire load, 2 % of a bottom plate} 460 -155 0 0 0.2 0.2 {}
-C {capa.sym} 840 -200 0 0 {name=cw3
-m=1
-value=0.09p
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 840 -230 0 1 {name=l83 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 840 -170 0 1 {name=l84 sig_type=std_logic lab=GND}
-T {wire load, 2 % of a bottom plate} 780 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -200 0 0 {name=M3
 L=20
 W=5

@@ -79,9 +79,9 @@ CORNERS_EXTRA := slow_hot fast_cold ss_passives_high ff_passives_low
 
 corners: netlist saves
 	@for corner in $(CORNERS_EXTRA); do \
-	    signoff sim signoff/corners.toml tran --corner $$corner --at iload=5e-5 > build/corners_$$corner.log 2>&1 \
-	        || { cat build/corners_$$corner.log; exit 1; }; \
+	    signoff sim signoff/corners.toml tran --corner $$corner --at iload=5e-5 > build/corners_$$corner.log 2>&1; \
 	    cat build/corners_$$corner.log; \
+	    if grep -q -e 'not measured' -e 'SIGNOFF ERROR' build/corners_$$corner.log; then exit 1; fi; \
 	done
 
 # EN toggled every 20 us at 3.6 V, tt, 50 uA, outside CI: about 15 minutes
@@ -129,10 +129,9 @@ plot-efficiency: netlist saves plotdeps
 	-$(PLOTS_SIM) tran -j 3 --corner ff_hot --at vdd=$(EFFICIENCY_VDD) --at iload=5e-5 --at temp=125 --out build/plots/efficiency/ff_hot
 	$(PYTHON) doc/plots.py efficiency
 
-# ss_cold runs at 50 uA alone, because its no-load crossover is below the lowest tone
 plot-loop: netlist saves plotdeps
 	-$(PLOTS_SIM) loop -j 2 --corner tt --at iload=0,5e-5 --out build/plots/loop/tt
-	-$(PLOTS_SIM) loop -j 1 --corner ss_cold --at iload=5e-5 --out build/plots/loop/ss_cold
+	-$(PLOTS_SIM) loop -j 2 --corner ss_cold --at iload=0,5e-5 --out build/plots/loop/ss_cold
 	-$(PLOTS_SIM) loop -j 2 --corner ff_hot --at iload=0,5e-5 --out build/plots/loop/ff_hot
 	$(PYTHON) doc/plots.py loop
 

@@ -25,12 +25,12 @@ EFFICIENCY_VDD = (2.5, 2.8, 3.1, 3.3, 3.6)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMPS = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
 CORNER_PROCESS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
-LOOP_POINTS = (("tt", 0.0), ("tt", 5e-5), ("ss_cold", 5e-5), ("ff_hot", 0.0), ("ff_hot", 5e-5))
+LOOP_POINTS = (("tt", 0.0), ("tt", 5e-5), ("ss_cold", 0.0), ("ss_cold", 5e-5), ("ff_hot", 0.0), ("ff_hot", 5e-5))
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 SIZE_IN = (6.4, 4.0)
 DPI = 100
-MAX_BYTES = 80_000
+MAX_BYTES = 100_000
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
 TONE_LINE = re.compile(r"^# (\S+) kHz: \|T\| (\S+), (\S+) deg$")
@@ -347,8 +347,7 @@ def plot_loop(runs, path):
         axes.xaxis.set_minor_formatter(FuncFormatter(lambda value, _: ""))
     bottom.set_xticks([50, 100, 150, 200, 300, 500])
     points = ", ".join(names)
-    save(figure, f"schematic, loop runs {points} (build/plots/loop/CORNER/spec/loop)\n"
-                  "ss_cold has no run without load, because its crossover there is below the lowest tone", path)
+    save(figure, f"schematic, loop runs {points} (build/plots/loop/CORNER/spec/loop)", path)
 
 
 PLOTS = {"startup": (plot_startup, "startup.png"),

@@ -329,7 +329,7 @@ C {lab_pin.sym} 220 0 0 1 {name=l100 sig_type=std_logic lab=GND}
 T {2/4 x10: caps the sink at 20 uA} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=M7
 L=20
-W=34
+W=17
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -345,7 +345,7 @@ C {lab_pin.sym} 540 30 0 1 {name=l101 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 0 0 0 {name=l102 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 540 -30 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {34/20 nf=5: five times M12, 10 uA pull-up} 460 45 0 0 0.2 0.2 {}
+T {17/20 nf=5: 2.5 times M12, 5 uA pull-up, enough for the pass gate} 460 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M14
 L=1
 W=4

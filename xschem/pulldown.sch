@@ -467,10 +467,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2140 350 0 1 {name=l125 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 2100 320 0 0 {name=l126 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2100 320 0 0 {name=l126 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 2140 290 0 1 {name=l127 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 2140 320 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {2 x 1/20: 0.6 to 2.9 uA into lo} 2060 365 0 0 0.2 0.2 {}
+T {2 x 1/20: 0.6 to 2.9 uA into lo; M9 gated by GO, so the detector draws nothing once the pump runs} 2060 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 320 0 0 {name=M10
 L=20
 W=1

@@ -39,7 +39,6 @@ let pdd = -v(vdd_src) * i(vvdd)
 let pccd = -v(vccd_src) * i(vvccd)
 let pref = -v(vref_src) * i(vvref)
 let vout_v = 1
-let tsettle = -1
 let vidle = 1
 let vend = -9
 meas tran vout_v avg v(vout) from=20.5u to=21.5u
@@ -53,9 +52,12 @@ meas tran pin_ref avg pref from=20.5u to=21.5u
 meas tran vidle max v(vout) from=0 to=1u
 meas tran vend find v(vout) at=23u
 
-* last exit from the 2 % band around the window's mean, after EN rises
+* last time outside the 2 % band around the window's mean, after EN rises; a
+* vector search rather than a measure, so that a run that never settles still
+* prints its output instead of failing on the measure
 let band = abs(v(vout) - vout_v) - 0.02 * abs(vout_v)
-meas tran tsettle when band=0 cross=last from=1u to=20.5u
+let outside = (band gt 0) * (time gt 1u) * (time lt 20.5u)
+let tsettle = vecmax(time * outside)
 
 let vout_error_mv = 1000 * abs(vout_v + 5.0)
 let ripple_mv = 1000 * (vmax - vmin)
@@ -72,8 +74,11 @@ if vout_v < 0
     echo "efficiency_pct = $&efficiency_pct"
   end
 end
+* a run still outside the band in the last clock period before the window has not settled
 if tsettle > 1.001e-6
-  echo "startup_us = $&startup_us"
+  if tsettle < 20.4e-6
+    echo "startup_us = $&startup_us"
+  end
 end
 echo "# idle: most positive vout $&vidle_mv mV"
 echo "# disable: vout $&vend V at 23 us"

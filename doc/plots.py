@@ -311,14 +311,12 @@ def unwrapped(phase):
 
 def plot_loop(runs, path):
     curves = []
-    names = []
     for corner, iload in LOOP_POINTS:
         run = find_run(runs / "loop" / corner, "loop", corner, iload=iload)
         log = run / "post.log"
         vdd = run_setup(run)[1]["vdd"]
         curves.append((f"{corner}, {vdd:g} V, {iload * 1e6:g} uA", corner, iload, read_tones(log),
                        figure_value(log, "phase_margin_deg"), figure_value(log, "crossover_khz") * 1e3))
-        names.append(Path(run).name)
     margin_min = limit("loop_phase_margin", "min")
 
     figure, (top, bottom) = new_figure(2)
@@ -346,8 +344,7 @@ def plot_loop(runs, path):
         axes.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
         axes.xaxis.set_minor_formatter(FuncFormatter(lambda value, _: ""))
     bottom.set_xticks([50, 100, 150, 200, 300, 500])
-    points = ", ".join(names)
-    save(figure, f"schematic, loop runs {points} (build/plots/loop/CORNER/spec/loop)", path)
+    save(figure, f"schematic, loop runs at tt, ss_cold and ff_hot, 0 and 50 uA (build/plots/loop/CORNER/spec/loop)", path)
 
 
 PLOTS = {"startup": (plot_startup, "startup.png"),

@@ -6,7 +6,7 @@ The specification's rows are judged at tt (3.3 V, 27 C), ss_cold (ss, 2.5 V, -40
 Extra corners
 -------------
 
-``make corners`` runs the tran bench at 50 uA at four more corners of signoff/corners.toml, one after the other (about 5 minutes each on one thread).
+``make corners`` runs the tran bench at 50 uA at four more corners of signoff/corners.toml, one after the other (about 5 to 9 minutes each on one thread).
 
 .. list-table::
    :header-rows: 1
@@ -20,41 +20,41 @@ Extra corners
      - gate_v / drain_v / dnw_v (V)
      - forward_v (V)
    * - slow_hot: ss, 2.5 V, 125 C
-     - -5.249
-     - 249
-     - 49.6
-     - 17.5
-     - 38.9
-     - 5.49 / 7.93 / 5.51
-     - 0.55
+     - -5.018
+     - 18
+     - 17.1
+     - 16.7
+     - 32.6
+     - 5.48 / 7.90 / 5.47
+     - 0.53
    * - fast_cold: ff, 3.6 V, -40 C
-     - -5.016
-     - 16
-     - 9.5
-     - 11.0
+     - -4.996
+     - 4
+     - 5.3
+     - 10.0
      - 20.8
-     - 5.12 / 8.69 / 5.14
+     - 5.09 / 8.65 / 5.10
      - 0.84
    * - ss, 2.5 V, 27 C, high resistors and MIM
-     - -5.165
-     - 165
-     - 15.6
-     - 14.9
-     - 33.7
-     - 5.27 / 7.72 / 5.31
+     - -5.028
+     - 28
+     - 13.6
+     - 15.0
+     - 33.1
+     - 5.26 / 7.71 / 5.29
      - 0.72
    * - ff, 3.6 V, 27 C, low resistors and MIM
-     - -4.997
-     - 3
-     - 9.8
-     - 11.9
-     - 20.3
-     - 5.21 / 8.74 / 5.20
-     - 0.73
+     - stopped
+     -
+     -
+     -
+     -
+     -
+     -
 
-At 3.6 V every figure but the junction forward bias is met. At 2.5 V the output is still settling in the window (20.5 to 21.5 us): the start-up overshoots by 4 to 5 %, because the amplifier slews its output from VDD at about 0.14 V/us and the loop's integrator winds up while the pump slews, and the overshoot then decays at about 30 mV/us. The error and ripple read at slow_hot (249 mV and 49.6 mV) and at the high-resistor corner (165 mV) are that tail. The ratings hold everywhere, with gate_v 5.49 V at slow_hot closest to its 5.5 V limit.
+Every figure but the junction forward bias is met at the three corners that ran. slow_hot comes closest to a rating, with 5.48 V of gate voltage against 5.5 V on a stage-1 idle tie during the start-up overshoot. The run at ff with low resistors and MIM stops at 2.78 us, at the release of the pump, with a timestep too small at a driver's first inverter while a stage-1 flying node sits at +1.25 V (listed). Before the amplifier's lead network was removed (see the design failures log), the same runs read 249 mV of error and 49.6 mV of ripple at slow_hot, the settling tail of the start-up overshoot, and ff with low passives ran to the end.
 
-One attempt to speed the start-up, four times the amplifier's tail current (slew 0.5 V/us), made VPUMP rise at 5 V/us before the release, and every run stopped with a timestep too small at a driver's first inverter while the bottom plates charged. It was taken back (see the design failures log).
+These runs are from the commit that removed the network and halved the amplifier's output stage, the circuit of the signoff run in the README.
 
 EN toggled every 20 us
 ----------------------
@@ -64,12 +64,39 @@ EN toggled every 20 us
 Clock loss
 ----------
 
-``make clockloss`` stops the clock for 5 us with EN high at tt, 3.6 V, no load, at -40 and 125 C. Its last results are in the README; it has not been rerun since the soft start and the release level changed.
+``make clockloss`` stops the clock for 5 us with EN high at tt, 3.6 V, no load, at -40 and 125 C, and lets it return at 21 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - VOUT before (V)
+     - RUN falls after (us)
+     - VOUT while lost, highest (mV)
+     - VOUT after the return, lowest (V)
+     - gate_v / drain_v / dnw_v (V)
+     - forward_v (V)
+   * - -40 C
+     - -4.992
+     - 1.30
+     - 0.5
+     - -4.995
+     - 5.44 / 8.66 / 5.29
+     - 0.85
+   * - 125 C
+     - -5.008
+     - 1.71
+     - 1.3
+     - -5.011
+     - 5.40 / 8.67 / 5.28
+     - 0.56
+
+The return is a full start-up from J at GND, so the output comes back without overshoot. The largest gate voltage, 5.44 V against the 5.5 V rating, is on a stage-1 idle tie in the disable that follows the lost clock. The forward bias is the same as in the tran bench.
 
 Loop phase margin
 -----------------
 
-The loop bench injects six tones on a 50 kHz grid between the rail and the divider's foot. In the whole signoff run:
+The loop bench injects six tones from 50 to 500 kHz between the rail and the divider's foot. In the whole signoff run:
 
 .. list-table::
    :header-rows: 1
@@ -78,27 +105,27 @@ The loop bench injects six tones on a 50 kHz grid between the rail and the divid
      - Crossover (kHz)
      - Phase margin (deg)
    * - tt, no load
-     - 89.6
-     - 90.3
+     - 281.8
+     - 90.1
    * - tt, 50 uA
-     - 148.4
-     - 97.0
+     - 460.3
+     - 85.1
    * - ss_cold, no load
-     - below 50
-     - not measured: the loop gain at 50 kHz, the lowest tone, is 0.99
+     - 223.8
+     - 80.9
    * - ss_cold, 50 uA
-     - 122.2
-     - 70.3
+     - 276.2
+     - 79.7
    * - ff_hot, no load
-     - 102.6
-     - 114.2
+     - 268.8
+     - 96.9
    * - ff_hot, 50 uA
-     - 133.5
-     - 107.6
+     - 483.7
+     - 83.6
 
-The bench's window of 20 us cannot resolve a tone below 50 kHz, and the output's settling leaks into the 50 kHz tone, which is why the low tones are the largest (40 mV). With a behavioural pump the loop block bench gives 75 to 82 deg with the crossover at 88 to 149 kHz over the three corners.
+With the lead network gone the crossover moved up from 90 to 150 kHz to 220 to 480 kHz, so at 50 uA it sits just below the highest tone (the loop gain there is 0.95 to 0.99); the tone grid still brackets it at every point.
 
 Mismatch
 --------
 
-The offset bench (40 samples at tt, amplifier, divider and pass device at DC) gives 30.9 mV at worst (sample 17) in the signoff run, against the plan's 50 mV budget and the specification's 150 mV.
+The offset bench (40 samples at tt, amplifier, divider and pass device at DC) gives 29.0 mV at worst (sample 17) in the signoff run, against the plan's 50 mV budget and the specification's 150 mV. Without mismatch the trip point sits 5.1 mV (tt) to 7.1 mV (ff_hot) from -5.0 V, since the halved output stage no longer matches the mirror's current density.

@@ -23,38 +23,38 @@ Review of the plan
    * - DR-2
      - Loop phase margin of 3 to 20 deg with a dominant Miller pole.
      - serious
-     - Miller capacitor with a series resistor, and a lead network between the amplifier's two tail halves against the divider's own lag
-     - loop block bench with a behavioural pump: 52.8 deg at worst (ff_hot, 50 uA). Row loop_phase_margin in the signoff run: 70.3 to 114.2 deg at five of its six points; ss_cold with no load crosses below the bench's lowest tone and is listed (see CL-3)
+     - Miller capacitor with a series resistor, and a 0.4 pF feed-forward MIM across the divider's R2 against the divider's own lag (a lead network between the amplifier's tail halves was tried first and removed, see CL-3)
+     - loop block bench with a behavioural pump: 52.8 deg at worst (ff_hot, 50 uA). Row loop_phase_margin in the signoff run: 79.7 to 96.9 deg at all six points, crossovers 224 to 484 kHz (see CL-3)
    * - DR-3
      - 5 to 50 uA step undershoots 350 to 700 mV.
      - serious
      - faster loop and 100 pF of output MIM
-     - signoff run: undershoot 139 to 230 mV at 3.6 V, 311 mV at tt 2.5 V and 575 mV at ss_cold 2.5 V (missed, listed); recovery 2.9 us at worst (met)
+     - signoff run: undershoot 17 to 40 mV at 3.6 V, 75 to 134 mV at 2.5 V (met); recovery 0 us at every point (met)
    * - DR-4
      - ss_cold, 2.5 V, 50 uA: VOUT stalls near -4.85 V.
      - serious
      - pass device with at most 0.3 V drop at 300 uA, 200 pF reservoir
-     - passdev bench at ss, -40 C, 2.5 V: 42 mV drop at 300 uA, 3.1 mA fully on; signoff run: function -5.083 V at ss_cold (met)
+     - passdev bench at ss, -40 C, 2.5 V: 42 mV drop at 300 uA, 3.1 mA fully on; signoff run: function -4.994 V at ss_cold (met)
    * - DR-5
      - Saturated amplifier at EN rising drives VOUT towards -10 V.
      - serious
      - soft start on J, amplifier output range limited, VPUMP clamp
-     - passdev bench: clamp 2.26 to 2.29 V; signoff run: start-up 8.4 to 18.1 us (met)
+     - passdev bench: clamp 2.26 to 2.29 V; signoff run: start-up 7.1 to 13.7 us at 50 uA (met)
    * - DR-6
      - Efficiency budget left out the bottom-plate and pre-driver charge.
      - serious
      - pre-drivers on VPUMP, one overhead figure in every budget
-     - signoff run: 23.2 % at tt 3.3 V, 20.8 % at tt 3.6 V, 35.2 % at tt 2.5 V, 18.9 % at ff_hot 3.6 V (missed, listed); no-load current 166.6 uA (met)
+     - signoff run: 23.0 % at tt 3.3 V, 20.8 % at tt 3.6 V, 31.7 % at tt 2.5 V, 20.2 % at ff_hot 3.6 V (met, see CL-8; the 2.5 V stretch of 35 % missed); no-load current 170.0 uA (met)
    * - DR-7
      - A switch in the divider path cannot turn on at ss_cold.
      - serious
      - no switch carries the divider current; J alone is held at GND with RUN low
-     - signoff run: vout_error 248 mV at tt 2.5 V with no load, vout_offset 167.5 mV (both missed, listed)
+     - signoff run: vout_error 38.8 mV at worst (ff_hot, 2.5 V, no load), vout_offset 29.0 mV over 40 samples (both met)
    * - DR-8
      - Start-up at 125 C forward-biases the p-wells of the switches.
      - moderate
      - each switch in its own p-well tied by a select pair to the lower channel terminal; junctions_reversed row
-     - signoff run, tt: forward bias in regulation 0.09 V; at the release of the pump 0.68 V on stage 3's input-side well and 0.71 V on driver restore devices (listed, see CR-1)
+     - signoff run, tt: forward bias in regulation 0.09 V; at the release of the pump 0.70 V on stage 2's input-side well, near 5 us 0.50 V on stage 3's output-side well, and 0.72 V in the disable on driver restore devices (listed, see CL-9)
    * - DR-9
      - With EN low the 50 uA load lifts VOUT above GND.
      - moderate
@@ -64,12 +64,12 @@ Review of the plan
      - VPUMP charges to VDD while the clock is lost.
      - moderate
      - VPUMP clamp, and RUN low after about 1 us without a clock
-     - clock-loss run (``make clockloss``, tt, 3.6 V, no load, clock held low 5 us): RUN falls 1.30 us (-40 C) and 1.71 us (125 C) after the last edge; VOUT held within 1.3 mV of GND while the clock is lost; VPUMP-driven stresses gate_v 5.45 V, drain_v 9.04 V, dnw_v 5.50 V, forward_v 0.85 V at the restart (forward bias listed)
+     - clock-loss run (``make clockloss``, tt, 3.6 V, no load, clock held low 5 us): RUN falls 1.30 us (-40 C) and 1.71 us (125 C) after the last edge; VOUT held within 1.3 mV of GND while the clock is lost, and after the return at most -4.995 V (-40 C) and -5.011 V (125 C); gate_v 5.44 V, drain_v 8.67 V, dnw_v 5.29 V, forward_v 0.85 V (forward bias listed)
    * - DR-11
      - Disable at 3.6 V: a pulldown gate driven to VDD sees up to 8.6 V.
      - serious
      - gate driven through a PMOS cascode with its gate at GND and clamped to VOUT + 4.1 V at most by three diode-connected NMOS
-     - signoff run over the whole disable: gate_v at most 5.36 V (ss_cold, 125 C, 3.6 V), from a stage-1 idle tie, not the pulldown; pulldown bench: 5.14 V at every corner
+     - signoff run over the whole disable: gate_v at most 5.14 V at 3.6 V (ss_cold, 125 C), from a stage-1 idle tie, not the pulldown; pulldown bench: 5.14 V at every corner. At 2.5 V the same tie sees 5.58 V at ss_cold during the start-up overshoot (listed)
    * - DR-12
      - Clock lost with EN high: the target restarts near -9 V.
      - serious
@@ -112,7 +112,7 @@ Review of the first circuit
      - 21 to 30 s of CPU per simulated microsecond.
      - serious
      - p-well diode areas, a lean driver (26 MOSFETs) and stage (15), a clock generator of 72, shorter benches, ``minutes = 10`` on each long bench
-     - signoff run: 204 to 456 s of CPU for each 23 us tran, the whole run 32 minutes on 8 cores
+     - signoff run: 264 to 560 s of analysis for each 23 us tran with the machine shared, the whole make check 56 minutes on 8 cores
    * - CR-4
      - Every row under one wildcard in the pending list.
      - moderate
@@ -160,12 +160,12 @@ Review of the revised plan
      - Pulldown gate at VOUT with its drive from VDD blocks 8.75 V.
      - serious
      - PMOS cascode with its gate at GND
-     - signoff run: drain_v 8.94 V at most, on the cascode; gate_v 5.36 V at most
+     - signoff run: drain_v 8.65 V at most, on the cascode; gate_v 5.14 V at most at 3.6 V
    * - RR-4
      - The loop arithmetic gave 35 to 37 deg, and the crossover moves with load.
      - serious
-     - zero below the lowest crossover, lead network in the amplifier
-     - row loop_phase_margin at 0 and 50 uA: 70.3 deg at worst where measured; ss_cold, no load listed
+     - zero below the lowest crossover, phase lead from the divider's feed-forward MIM
+     - row loop_phase_margin at 0 and 50 uA: 79.7 deg at worst (ss_cold, 50 uA), at every point
    * - RR-5
      - J not held after a lost clock.
      - serious
@@ -199,13 +199,13 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
    * - CL-3
      - The amplifier's lead network cut its low-frequency transconductance six times and left a doublet near 45 kHz: a slow settling tail.
      - moderate
-     - two units between the tails and a 0.2 pF MIM across R2
-     - loop bench with a behavioural pump: 75 to 82 deg over the three corners; whole circuit in the signoff run: 70.3 to 114.2 deg at five of six points, ss_cold with no load below the lowest tone (listed)
+     - first two units between the tails and a 0.2 pF MIM across R2, which still left a tail; then no network at all (one tail node) and a 0.4 pF MIM across R2
+     - whole circuit, loop bench: 79.7 to 96.9 deg at all six points (ss_cold with no load 80.9 deg at 224 kHz); tran at 2.5 V: error 1.5 to 38.8 mV, ripple at most 9.2 mV, load step at most 134 mV
    * - CL-4
      - Tail-current mismatch, multiplied by the resistance between the tails, gave 167.5 mV of output offset; the offset bench's ideal load put trip points on the sweep grid.
      - serious
      - longer tails, larger input pair and mirror; a resistive load in the bench
-     - offset bench, 40 samples at tt: 56.0 mV at worst with four units between the tails, 30.9 mV with two in the signoff run (was 167.5 mV)
+     - offset bench, 40 samples at tt: 56.0 mV at worst with four units between the tails, 30.9 mV with two, 29.0 mV with none in the signoff run (was 167.5 mV)
    * - CL-5
      - The flying, coupler and bootstrap MIMs had their bottom plates on the pump nodes and switch gates.
      - moderate
@@ -214,10 +214,20 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
    * - CL-6
      - At 2.5 V the start-up overshoots by 4 to 5 % and its tail is still 30 mV/us in the regulation window.
      - serious
-     - open; a faster amplifier stalled the release (doc/failures.rst)
-     - make corners: slow_hot -5.249 V, 49.6 mV of ripple; listed
+     - the lead network removed (CL-3); a faster amplifier had stalled the release (doc/failures.rst)
+     - signoff run at 2.5 V: error at most 38.8 mV, ripple at most 9.2 mV, undershoot at most 134 mV; make corners slow_hot: -5.018 V, 17.1 mV of ripple; the overshoot itself (to about -5.36 V at ss_cold) remains
    * - CL-7
      - The kit's Magic rules extract no p-well junction, and signoff accepts neither an extraction with the pw2dn diodes put back nor a schematic with them, so the benches cannot simulate the drawn core with its well junctions.
      - moderate
      - the signoff run keeps the schematic core; make tran-extracted runs tt on the extracted core with the diodes put back
-     - tran-extracted, tt, 3.3 V, 50 uA: -5.016 V, 11.5 mV of ripple, start-up 9.7 us, efficiency 22.0 %, forward_v 0.72 V; pumpcore's own configuration passes DRC, LVS and its held-VPUMP row on Magic's extraction
+     - tran-extracted, tt, 3.3 V, 50 uA, with the current amplifier and divider: -4.998 V, 4.5 mV of ripple, start-up 9.7 us, efficiency 21.7 %, forward_v 0.72 V; pumpcore's own configuration passes DRC, LVS and its held-VPUMP row on Magic's extraction
+   * - CL-8
+     - At ff_hot and 3.6 V the efficiency was 19.83 % against 20 %: the amplifier's output stage drew 9.4 uA, and the pulldown's release detector kept drawing 1.8 uA after the release.
+     - moderate
+     - output-stage pull-up halved (17/20, 2.5 times its mirror), detector's pull-up path switched off by GO
+     - tran ff_hot, 3.6 V, 50 uA: 20.22 % (supply 342.8 uA, was 348.8 uA); pulldown bench: release at 1.744 V as before, no current once GO is up; offset bench at tt: trip error 5.1 mV (was 0.9 mV) against the 30 mV budget
+   * - CL-9
+     - The forward bias has three moments: the release (the first fall from the precharged state drops a flying node 1.6 V while IN and OUT sit at 0 V, and the switch gates rest at 0 V), the first large transfers near 5 us (output-side wells, a 0.5 V dip below VOUT inside the select pair's dead band), and the disable (the drivers' gate-restore devices, whose gate nodes float below the stage output).
+     - serious
+     - open; a one-sided release and a stage-referred hold for the gate ties were tried and did not move the row (doc/failures.rst, attempts 4 and 5)
+     - row junctions_reversed: 0.84 V at worst (ff_hot, -40 C, 3.6 V), 0.09 to 0.10 V in regulation; listed

@@ -92,3 +92,18 @@ Faster amplifier stalls the release
 -----------------------------------
 
 At 2.5 V the amplifier slews its output from VDD at about 0.14 V/us, so VPUMP reaches the release level 3 to 4 us after EN and the loop winds up while the pump slews, which leaves a 4 to 5 % start-up overshoot and a slow tail. Tail sources four times stronger (16/20) with a mirror to match (20/20) raised the slew to about 0.5 V/us, but VPUMP then rose at 5 V/us while the bottom plates charged through the drivers before the release, and every tran and loop run stopped with a timestep too small at a driver's first inverter, 0.4 to 0.6 us after EN. The change was taken back. The tail at 2.5 V is open (see the corners document).
+
+Planted pass-device fault no longer caught
+------------------------------------------
+
+The planted fault that draws the pass device at half its width was caught by the function row only because the start-up at ss_cold, 2.5 V then ran out of time in the old loop. With the lead network removed, the half-width device still regulated (-4.966 V at ss_cold, start-up 17.5 us), so no row went from pass to fail. The fault is now a dropped digit, W=6 for 60, which leaves the output at -2.05 V at ss_cold and fails the function row. The design was not changed for it.
+
+Settling measure failed on a run that never settles
+---------------------------------------------------
+
+With that fault the tran bench's settling measure (the last crossing of the 2 % band) found no crossing, and sign-off then treated every figure of the run as unmeasured, although the output in the window was plainly printed. The settling time is now the last time outside the band found by a vector search, and it is printed only if the output has stayed inside the band for the last clock period before the window. A normal run gives the same start-up time as before (9.73 us at tt).
+
+Extra corner stops at the release
+---------------------------------
+
+``make corners`` at ff, 3.6 V, 27 C with low resistors and MIM stopped at 2.78 us with a timestep too small at a driver's first inverter, while VPUMP stood at 1.95 V and a stage-1 flying node at +1.25 V. The same corner ran to the end before the amplifier lost its lead network and half its output current, so the release now arrives on a different trajectory. The cause in the circuit is not found; it is listed with the driver's stop at a low VPUMP, which shows at the same node.

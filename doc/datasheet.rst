@@ -1,0 +1,313 @@
+negpump datasheet
+=================
+
+negpump generates a regulated -5.0 V rail for the erase and verify circuits of an embedded flash array. It runs from a 2.5 to 3.6 V supply over -40 to 125 C and delivers 0 to 50 uA into a 200 pF rail, with 100 pF of its own on chip. A PMOS pass device regulates the pump supply VPUMP near 1.8 V, and a three-stage cross-coupled negative charge pump, clocked at 10 MHz in four non-overlapping phases, multiplies it by -3. Every device is a SKY130 g5v0d10v5 transistor, a cap_mim_m3_1 capacitor or a res_high_po resistor, and every pump switch sits in an isolated p-well inside a deep n-well at GND.
+
+Block diagram
+-------------
+
+::
+
+   CLK, EN (VCCD) -> lvlshift -> clkgen -> PA PB S1 S2 -> driver x3 -> stage 1 -> stage 2 -> stage 3 -> VOUT
+                                   ^ GO                      | VPUMP supplies drivers and bottom plates
+   VDD -> passdev -> VPUMP (200 pF, clamp) -------------------+
+            ^ PG                                      pulldown: holds VOUT and the stage nodes at GND
+   erroramp <- FB <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP is up, then GO
+
+The error amplifier compares the divider tap FB with GND. FB sits at 0 V when VOUT is -25/5 of J, and J, the soft-start node, settles at 1.0 V, five sixths of VREF. The amplifier drives the gate of the pass device, which feeds VPUMP and its 200 pF reservoir. The clock generator makes two complementary bottom-plate phases (PA, PB) with a gap between them and two switch phases (S1, S2) inside them, so that a transfer switch conducts only while its flying capacitor is pulled down.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - VDD
+     - supply
+     - 2.5 to 3.6 V
+     - pass device, clock generator, amplifier, pulldown
+   * - VCCD
+     - supply
+     - 1.6 to 1.95 V
+     - logic levels of CLK and EN only
+   * - GND
+     - ground
+     - 0 V
+     - substrate and every deep n-well
+   * - CLK
+     - input
+     - VCCD levels, 10 MHz
+     - system clock
+   * - EN
+     - input
+     - VCCD levels
+     - high runs the pump
+   * - VREF
+     - input
+     - 1.2 V
+     - reference; it feeds the divider, about 2 uA
+   * - VOUT
+     - output
+     - -5.0 V
+     - 0 to 50 uA into a 200 pF rail
+
+Operating modes
+---------------
+
+RUN is EN together with a clock edge seen within about the last microsecond, and every mode follows RUN.
+
+While RUN is low the pass device is off, VPUMP is discharged, J is held at GND, and the pulldown holds VOUT, n1, n2 and the six flying nodes at GND with any load on the rail.
+
+When RUN rises, the pass device charges VPUMP while both bottom plates of every stage follow it up and the stage ties hold the top plates at GND, so that every flying capacitor is precharged. Once VPUMP passes the pulldown's detector (about 1.8 V at 27 and -40 C, 1.5 V at 125 C), the pulldown lets go of the rail and raises GO, and the phases start. The target ramps with J, so the output settles within the start-up limit.
+
+In regulation the loop holds VPUMP at the level that gives -5.0 V at the output, from no load to 50 uA.
+
+When EN falls, RUN falls, the phases stop with both bottom plates high, the pass device turns off and the pulldown pulls the rail up to GND while the stage ties take every node to GND.
+
+A lost clock is a disable: about a microsecond after the last edge RUN falls. When the clock returns RUN rises again, and since J was held at GND meanwhile, the return is a full start-up.
+
+Departures from the reference design
+------------------------------------
+
+The pump follows the cross-coupled structure of "Negative high voltage DC-DC converter using a New Cross-coupled Structure" (Zhao, Kim and Kim) in its four-phase clocking (section III.A) and its capacitively coupled gate drive (section III.B). It departs from it in these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference design
+     - negpump
+     - Reason
+   * - LDMOS switches and a Schottky clamp in the gate driver
+     - g5v0d10v5 NMOS switches, each in its own isolated p-well with a well-select pair, and MOS restore devices for the coupled gates
+     - SKY130 has neither LDMOS nor Schottky devices
+   * - stage supplies switched for a gain of -4X to -7X
+     - three equal stages in series (-3X) from a continuously regulated VPUMP
+     - every internal swing stays near VPUMP, so 5 V devices suffice, and the loop regulates a single analog level
+   * - 1 MHz, capacitors scaled 8:4:1
+     - 10 MHz, equal 30 pF flying capacitors
+     - equal current flows in every series stage, and the higher clock rate makes the capacitors smaller
+
+Electrical characteristics
+--------------------------
+
+The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point. The worst is over every point that the specification's row names at tt, ss_cold (ss, 2.5 V, -40 C, low resistors and MIM) and ff_hot (ff, 3.6 V, 125 C, high resistors and MIM), supplies from 2.5 to 3.6 V and loads of 0 and 50 uA. *Schematic* figures come from the whole signoff run of ``make check`` that the README times; *extracted* ones from ``make tran-extracted``, the tran bench at tt on the pump core drawn in Magic and extracted with its p-well diodes put back; *model* ones from the real-number model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst over the corners
+     - Source
+     - Run
+   * - Output voltage, 50 uA
+     - -5.15 to -4.85 V
+     - -4.999 V
+     - -4.994 V (ss_cold, 2.5 V)
+     - schematic
+     - signoff run
+   * - Output voltage, 50 uA
+     - -5.15 to -4.85 V
+     - -4.998 V
+     - 
+     - extracted
+     - make tran-extracted
+   * - Output error, 0 to 50 uA, 2.5 to 3.6 V
+     - 150 mV
+     - 0.5 mV
+     - 38.8 mV (ff_hot, 2.5 V, no load)
+     - schematic
+     - signoff run
+   * - Offset of amplifier and divider, 40 samples
+     - 150 mV
+     - 
+     - 29.0 mV (sample 17)
+     - schematic
+     - signoff run
+   * - Error and offset together (goal)
+     - 150 mV
+     - 
+     - 67.8 mV
+     - schematic
+     - signoff run
+   * - Trip point without mismatch (own budget)
+     - 30 mV
+     - 5.1 mV
+     - 7.1 mV (ff_hot)
+     - schematic
+     - signoff run
+   * - Ripple, 50 uA
+     - 25 mV, stretch 10 mV
+     - 5.0 mV
+     - 9.2 mV (ff_hot, 2.5 V)
+     - schematic
+     - signoff run
+   * - Ripple, 50 uA
+     - 25 mV
+     - 4.5 mV
+     - 
+     - extracted
+     - make tran-extracted
+   * - Start-up to 2 %, 50 uA
+     - 20 us
+     - 9.7 us
+     - 13.7 us (tt, 2.5 V)
+     - schematic
+     - signoff run
+   * - Start-up to 2 %, 50 uA
+     - 20 us
+     - 9.7 us
+     - 
+     - extracted
+     - make tran-extracted
+   * - Load-step undershoot, 5 to 50 uA
+     - 300 mV
+     - 40.1 mV (3.6 V)
+     - 133.7 mV (tt, 2.5 V)
+     - schematic
+     - signoff run
+   * - Load-step recovery into 150 mV
+     - 10 us
+     - 0 us
+     - 0 us
+     - schematic
+     - signoff run
+   * - Loop phase margin, 0 and 50 uA
+     - at least 45 deg
+     - 90.1 deg at 282 kHz, 85.1 deg at 460 kHz
+     - 79.7 deg (ss_cold, 50 uA)
+     - schematic
+     - signoff run
+   * - Efficiency, 50 uA, 2.5 to 3.6 V
+     - at least 20 %
+     - 23.0 %
+     - 20.2 % (ff_hot, 3.6 V)
+     - schematic
+     - signoff run
+   * - Efficiency, 50 uA, 2.5 V (stretch)
+     - at least 35 %
+     - 31.7 %
+     - 
+     - schematic
+     - signoff run
+   * - Efficiency, 50 uA
+     - at least 20 %
+     - 21.7 %
+     - 
+     - extracted
+     - make tran-extracted
+   * - Supply current, no load, 3.3 V
+     - 250 uA
+     - 170.0 uA
+     - 
+     - schematic
+     - signoff run
+   * - Gate voltage, 3.6 V, -40 and 125 C
+     - 5.5 V
+     - 5.11 V
+     - 5.14 V (ss_cold, 125 C)
+     - schematic
+     - signoff run
+   * - Drain and junction voltage, 3.6 V, -40 and 125 C
+     - 10.5 V
+     - 8.65 V
+     - 8.65 V (ss_cold, 125 C)
+     - schematic
+     - signoff run
+   * - p-well and deep n-well reverse voltage, 3.6 V
+     - 10.5 V
+     - 5.11 V
+     - 5.15 V (ss_cold, 125 C)
+     - schematic
+     - signoff run
+   * - Junction forward bias
+     - 0.2 V
+     - 0.72 V
+     - 0.84 V (ff_hot, -40 C, 3.6 V)
+     - schematic
+     - signoff run
+   * - Junction forward bias, 3.3 V
+     - 0.2 V
+     - 0.72 V
+     - 
+     - extracted
+     - make tran-extracted
+   * - Model against transistors, 50 uA
+     - 50 mV
+     - 3.6 mV
+     - 0.7 mV at ss_cold
+     - model and schematic
+     - signoff run
+   * - Output over 2 ms of random EN, 3.3 V, 50 uA
+     - 
+     - -4.990 V to +12.2 mV
+     - 
+     - model
+     - make model-records
+   * - Output over a VDD ramp from 2.5 to 3.6 V
+     - 150 mV
+     - 23.4 mV from -5.0 V at most
+     - 
+     - model
+     - make model-records
+   * - Control logic: bench failures, unknown outputs
+     - 0, 0
+     - 0, 0
+     - 
+     - logic
+     - signoff run
+   * - Control logic: setup and hold slack, route violations
+     - 0 ns, 0 ns, 0
+     - 19.1 ns, 0.12 ns, 0
+     - 
+     - flow
+     - signoff run
+
+The junction forward bias is the one figure missed. It stays within 0.10 V in regulation but reaches 0.55 to 0.84 V at the release of the pump, in the first large transfers near 5 us and in the disable, on the stage wells and the drivers' gate-restore devices. At 2.5 V the start-up overshoots to about -5.25 V (tt) and -5.36 V (ss_cold) before it settles, and during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold, above the 5.5 V rating, while the rating row at 3.6 V is met.
+
+Typical performance
+-------------------
+
+The plots are made by ``make plots`` from runs of the tran, loadstep and loop benches on the schematic, and each names its run in its caption. doc/plots.py draws them from the run folders under build/plots.
+
+.. figure:: startup.png
+
+   Start-up, regulation and disable at tt, 3.3 V, 50 uA (``make plot-startup``).
+
+.. figure:: loadstep.png
+
+   Load step from 5 to 50 uA at tt, 3.3 V (``make plot-loadstep``).
+
+.. figure:: efficiency.png
+
+   Efficiency at 50 uA against VDD at the three corners (``make plot-efficiency``).
+
+.. figure:: loop_gain.png
+
+   Loop gain from the injected tones at tt and ff_hot with 0 and 50 uA, and at ss_cold with 50 uA (``make plot-loop``).
+
+Real-number model
+-----------------
+
+model/negpump.sv models the pump and its loop, stepped at each clock half period: VPUMP from the pass current and the reservoir, VOUT from -3 VPUMP through the pump's output resistance into the output capacitance and the rail, the amplifier as gain, zero, poles, offset and output limits, the soft start, the pulldown's release and RUN from EN and the clock. The ``model`` bench characterises the blocks at its own corner (pass-device current against gate voltage, pump gain and output resistance at a held VPUMP, amplifier gain and bandwidth, divider ratio, overhead current), writes the parameters, runs the model in Icarus and the transistor transient at 50 uA, and prints the difference of their outputs in the tran bench's window.
+
+``make model-records`` runs two records too long for transistors on the model with its default (typical) parameters. Over 2 ms of EN toggled at random intervals from seed 7 at 3.3 V and 50 uA, 33 of the 42 enabled stretches reached the 150 mV band, each within 12.40 to 12.85 us (the other nine were shorter than that), VPUMP stayed below 1.82 V and VOUT between -4.990 V and +12.2 mV. With VDD ramped from 2.5 to 3.6 V over 1 ms, VOUT stayed between -4.991 and -4.977 V, at most 23.4 mV from -5.0 V.
+
+Control logic
+-------------
+
+rtl/negpump_ctrl.sv runs from VCCD on sky130hd cells. It synchronises an enable request to the clock, drives EN, and raises READY 257 clocks after EN, longer than the start-up limit; READY and EN fall at once when the request falls. tb/ holds a self-checking bench around the model and a reset test that fails on any unknown output, and flow/ctrl takes the block through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate.
+
+Layout
+------
+
+The pump core (three drivers and three stages) is drawn by layout/pumpcore.tcl with Magic's device generators: 705 by 383 um. Each stage sits in its own deep n-well at GND with an n-well ring, with one isolated p-well per switch and its well-select pair, the two halves mirrored, and the flying and coupling MIMs beside the switches they serve. Its own configuration (signoff/pumpcore.toml) runs Magic's and the kit's KLayout DRC, LVS with netgen, Magic's extraction and a held-VPUMP row at three corners.
+
+.. figure:: pumpcore_layout.png
+
+   Pump core layout (``make layout-png``).

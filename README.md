@@ -10,7 +10,9 @@ negpump is a regulated -5.0 V negative charge pump for the erase and verify rail
  erroramp <- FB <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP is up, then gives GO
 ```
 
-RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node, 29 pF) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.8 V (1.5 V at 125 C) the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND. A 0.2 pF MIM across the divider's lower leg adds phase lead near the loop's crossover.
+RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node, 29 pF) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.8 V (1.5 V at 125 C) the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND. A 0.4 pF MIM across the divider's lower leg puts the loop's phase lead at its crossover, and the two-stage amplifier has no other network than the resistor in series with its Miller capacitor.
+
+The datasheet, doc/datasheet.rst, gives the pins, the operating modes, the departures from the reference design, every figure against its limit and the main curves.
 
 The control logic (rtl/negpump_ctrl.sv, 1.8 V, sky130hd) synchronises an enable request, drives EN and raises READY 257 clocks later. The real-number model (model/negpump.sv) is characterised from the blocks at each corner by the `model` bench.
 
@@ -20,33 +22,34 @@ Figures marked *schematic* come from the whole signoff run of `make check` on 8 
 
 | Figure | Limit | tt, schematic | tt, extracted | Worst, schematic, where | Status |
 |---|---|---|---|---|---|
-| Output voltage, 50 uA | -5.15 to -4.85 V | -5.034 V | -5.016 V | -5.045 V, ff_hot | met |
-| Output error, 0 to 50 uA, 2.5 to 3.6 V | 150 mV | 33.9 mV | 16.4 mV | 178.3 mV, ff_hot 2.5 V no load | missed |
-| Offset of amplifier and divider, 40 samples | 150 mV | | | 30.9 mV, sample 17 | met |
-| Ripple, 50 uA | 25 mV | 13.5 mV | 11.5 mV | 31.3 mV, tt 2.5 V | missed |
-| Start-up to 2 %, 50 uA | 20 us | 10.9 us | 9.7 us | 17.0 us, ss_cold 2.5 V | met |
-| Load-step undershoot, 5 to 50 uA | 300 mV | 146 mV (3.6 V) | | 385 mV, ss_cold 2.5 V | missed |
-| Load-step recovery | 10 us | 0 us (3.6 V) | | 1.3 us, tt 2.5 V | met |
-| Loop phase margin, 0 and 50 uA | 45 deg | 90.3 / 97.0 deg | | 70.3 deg, ss_cold 50 uA; ss_cold no load not measured | open |
-| Efficiency, 50 uA | 20 % | 23.5 % | 22.0 % | 19.95 %, ff_hot 3.6 V | missed |
-| Supply current, no load, 3.3 V | 250 uA | 161.0 uA | | | met |
-| Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.16 V (3.6 V) | 5.31 V (3.3 V) | 5.31 V, ss_cold 125 C | met |
-| Drain and junction voltage | 10.5 V | 8.71 V (3.6 V) | 8.61 V (3.3 V) | 8.87 V, ss_cold 125 C | met |
-| p-well and deep n-well reverse voltage | 10.5 V | 5.18 V (3.6 V) | 5.34 V (3.3 V) | 5.36 V, ss_cold 125 C | met |
-| Junction forward bias | 0.2 V | 0.84 V (3.6 V, -40 C) | 0.72 V (3.3 V) | 0.85 V, ss_cold -40 C | missed |
-| Model against transistors, 50 uA | 50 mV | 81.4 mV (model -4.952 V, transistors -5.034 V) | | 81.4 mV, tt (16.8 mV at ss_cold) | missed |
+| Output voltage, 50 uA | -5.15 to -4.85 V | -4.999 V | -4.998 V | -4.994 V, ss_cold 2.5 V | met |
+| Output error, 0 to 50 uA, 2.5 to 3.6 V | 150 mV | 0.5 mV | 1.8 mV | 38.8 mV, ff_hot 2.5 V no load | met |
+| Offset of amplifier and divider, 40 samples | 150 mV | | | 29.0 mV, sample 17 | met |
+| Output error and offset together (goal) | 150 mV | | | 67.8 mV | met |
+| Ripple, 50 uA | 25 mV (stretch 10 mV) | 5.0 mV | 4.5 mV | 9.2 mV, ff_hot 2.5 V | met, stretch met |
+| Start-up to 2 %, 50 uA | 20 us | 9.7 us | 9.7 us | 13.7 us, tt 2.5 V | met |
+| Load-step undershoot, 5 to 50 uA | 300 mV | 40.1 mV (3.6 V) | | 133.7 mV, tt 2.5 V | met |
+| Load-step recovery | 10 us | 0 us (3.6 V) | | 0 us | met |
+| Loop phase margin, 0 and 50 uA | 45 deg | 90.1 / 85.1 deg | | 79.7 deg, ss_cold 50 uA | met |
+| Efficiency, 50 uA | 20 % (stretch 35 % at 2.5 V) | 23.0 % | 21.7 % | 20.2 %, ff_hot 3.6 V; 31.7 % at tt 2.5 V | met, stretch missed |
+| Supply current, no load, 3.3 V | 250 uA | 170.0 uA | | | met |
+| Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.11 V (3.6 V) | 5.24 V (3.3 V) | 5.14 V, ss_cold 125 C | met |
+| Drain and junction voltage | 10.5 V | 8.65 V (3.6 V) | 8.54 V (3.3 V) | 8.65 V, ss_cold 125 C | met |
+| p-well and deep n-well reverse voltage | 10.5 V | 5.11 V (3.6 V) | 5.27 V (3.3 V) | 5.15 V, ss_cold 125 C | met |
+| Junction forward bias | 0.2 V | 0.72 V | 0.72 V | 0.84 V, ff_hot -40 C 3.6 V | missed |
+| Model against transistors, 50 uA | 50 mV | 3.6 mV (model -5.003 V, transistors -4.999 V) | | 3.6 mV, tt (0.7 mV at ss_cold) | met |
 | Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Control logic: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 19.1 ns, 0.12 ns, 0 | | | met |
 
-The stretch figures are 35.3 % efficiency at 2.5 V (met, 35 %) and 6.6 to 31.3 mV of ripple (missed, 10 mV). The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is at most 1.7 mV against its 30 mV budget. signoff/pending lists every unmet row with its figure, doc/failures.rst gives the causes found, and doc/corners.rst the runs beyond the three corners.
+The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is 5.1 mV at tt and 7.1 mV at worst (ff_hot) against its 30 mV budget. signoff/pending lists what is open, doc/failures.rst gives the causes found, doc/corners.rst the runs beyond the three corners, and doc/datasheet.rst the full table with the plots.
 
-Every miss but the junction forward bias and the efficiency at ff_hot comes from 2.5 V, where the amplifier slews its output from VDD at about 0.14 V/us, the loop winds up while the pump slews, and the start-up overshoots by 3 to 5 % with a tail still decaying in the regulation window and at the load step. The forward bias is 0.09 V in regulation; the rest comes at the release of the pump (stage wells) and from the drivers' gate restore devices in the disable.
+The one row missed is the junction forward bias, 0.09 V in regulation but 0.55 to 0.84 V at three moments: the release of the pump, the first large transfers near 5 us, and the disable. Five attempts are in the failures log. At 2.5 V the start-up still overshoots to about -5.25 V (tt) and -5.36 V (ss_cold, 50 uA) before it settles, 1.5 to 4 us after the peak; during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold (listed; the rating row at 3.6 V is met).
 
 The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core, because sign-off accepts no extraction that carries the p-well junctions (listed).
 
-The clock-loss run (`make clockloss`) was last made before the soft start and the release level changed: VOUT reached -5.13 V at -40 C and -5.39 V at 125 C after the clock's return (listed).
+The clock-loss run (`make clockloss`, tt, 3.6 V, no load) brings the output back without overshoot: at most -4.995 V at -40 C and -5.011 V at 125 C after the clock's return.
 
-In a fresh clone `.ci/run` passed (SIGNOFF PASS for the pump core, SIGNOFF OPEN for negpump) with `make check` taking 2,567 s on 8 cores: 2,032 s for negpump's rows and 331 s for its three planted faults, after the pump core's own run. The longest single bench was the tran run at ss_cold, 3.6 V, 50 uA: 362 s of analysis time with seven other runs sharing the machine.
+In a fresh clone `.ci/run` passed (SIGNOFF PASS for the pump core, SIGNOFF OPEN for negpump) with `make check` taking 3,359 s on 8 cores: 2,709 s for negpump's rows and 418 s for its three planted faults (all caught), after the pump core's own run, with other simulations sharing the machine. The longest single bench was the loop bench at ss_cold with no load (677 s); the longest tran ran 560 s of analysis (tt, -40 C, 3.6 V, no load), above the 5 minutes planned for a typical run because the cold runs take twice the Newton iterations of the warm ones.
 
 ![pump core layout](doc/pumpcore_layout.png)
 
@@ -61,6 +64,7 @@ In a fresh clone `.ci/run` passed (SIGNOFF PASS for the pump core, SIGNOFF OPEN 
     make entoggle        # outside CI: EN toggled every 20 us at 3.6 V
     make clockloss       # outside CI: clock stopped 5 us with EN high, 3.6 V, -40 and 125 C
     make model-records   # outside CI: 2 ms of random EN and a slow VDD ramp on the model
+    make plots           # outside CI: the datasheet's plots from runs under build/plots (needs matplotlib, which it installs)
 
 The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic, netgen, KLayout, Icarus, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. The make targets install the Python packages that the measurement scripts and their tests use (numpy, pytest) where they are missing. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -76,4 +80,4 @@ The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic
 | model/ | the real-number model and the bench that characterises it |
 | rtl/, tb/, flow/ | the control logic, its Icarus benches and its OpenROAD flow |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design failures log and the corners |
+| doc/ | the datasheet with its plots and their generator (plots.py), the design review table, the design failures log and the corners |

@@ -59,7 +59,7 @@ These runs are from the commit that removed the network and halved the amplifier
 EN toggled every 20 us
 ----------------------
 
-``make entoggle`` runs tt at 3.6 V and 50 uA with EN high from 1 to 21 us and from 41 to 61 us (64 us in all). The output averages -5.034 V over the last microsecond of both enabled stretches, so the second start ends where the first did. VOUT stays between -5.066 V and +10.6 mV over the whole run, and the device figures are gate_v 5.16 V, drain_v 8.72 V, dnw_v 5.18 V and forward_v 0.72 V, the last from the drivers' restore devices as in the tran bench.
+``make entoggle`` runs tt at 3.6 V and 50 uA with EN high from 1 to 21 us and from 41 to 61 us (64 us in all). The output averages -4.999 V over the last microsecond of both enabled stretches, so the second start ends where the first did. VOUT stays between -5.001 V and +10.6 mV over the whole run, and the device figures are gate_v 5.10 V, drain_v 8.65 V, dnw_v 5.11 V and forward_v 0.72 V, the last from the drivers' restore devices as in the tran bench.
 
 Clock loss
 ----------

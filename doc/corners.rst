@@ -52,7 +52,7 @@ Extra corners
      -
      -
 
-Every figure but the junction forward bias is met at the three corners that ran. slow_hot comes closest to a rating, with 5.48 V of gate voltage against 5.5 V on a stage-1 idle tie during the start-up overshoot. The run at ff with low resistors and MIM stops at 2.78 us, at the release of the pump, with a timestep too small at a driver's first inverter while a stage-1 flying node sits at +1.25 V (listed). Before the amplifier's lead network was removed (see the design failures log), the same runs read 249 mV of error and 49.6 mV of ripple at slow_hot, the settling tail of the start-up overshoot, and ff with low passives ran to the end.
+Every figure but the junction forward bias is met at the three corners that ran. slow_hot comes closest to a rating, with 5.48 V of gate voltage against 5.5 V on a stage-1 idle tie during the start-up overshoot. The run at ff with low resistors and MIM stops at 2.78 us, at the release of the pump, with a timestep too small at a driver's first inverter while a stage-1 flying node sits at +1.25 V (listed). Before the amplifier's split-tail network was removed (see the design failures log), the same runs read 249 mV of error and 49.6 mV of ripple at slow_hot, the settling tail of the start-up overshoot, and ff with low passives ran to the end.
 
 These runs are from the commit that removed the network and halved the amplifier's output stage, the circuit of the signoff run in the README.
 
@@ -123,7 +123,7 @@ The loop bench injects six tones from 50 to 500 kHz between the rail and the div
      - 483.7
      - 83.6
 
-With the lead network gone the crossover moved up from 90 to 150 kHz to 220 to 480 kHz, so at 50 uA it sits just below the highest tone (the loop gain there is 0.95 to 0.99); the tone grid still brackets it at every point.
+With the split-tail network gone the crossover moved up from 90 to 150 kHz to 220 to 480 kHz, so at 50 uA it sits just below the highest tone (the loop gain there is 0.95 to 0.99); the tone grid still brackets it at every point.
 
 Mismatch
 --------

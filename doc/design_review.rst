@@ -23,7 +23,7 @@ Review of the plan
    * - DR-2
      - Loop phase margin of 3 to 20 deg with a dominant Miller pole.
      - serious
-     - Miller capacitor with a series resistor, and a 0.4 pF feed-forward MIM across the divider's R2 against the divider's own lag (a lead network between the amplifier's tail halves was tried first and removed, see CL-3)
+     - Miller capacitor with a series resistor, and a 0.4 pF feed-forward MIM across the divider's R2 against the divider's own lag (a split-tail network between the amplifier's tail halves was tried first and removed, see CL-3)
      - loop block bench with a behavioural pump: 52.8 deg at worst (ff_hot, 50 uA). Row loop_phase_margin in the signoff run: 79.7 to 96.9 deg at all six points, crossovers 224 to 484 kHz (see CL-3)
    * - DR-3
      - 5 to 50 uA step undershoots 350 to 700 mV.
@@ -197,7 +197,7 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
      - release detector tap from 0.69 to 0.56 of VPUMP: about 1.8 V at 27 and -40 C, 1.5 V at 125 C
      - pulldown bench: release at 1.74 V (tt); tran ss_cold 2.5 V, 50 uA: -4.993 V, start-up 17.0 us
    * - CL-3
-     - The amplifier's lead network cut its low-frequency transconductance six times and left a doublet near 45 kHz: a slow settling tail.
+     - The amplifier's split-tail network cut its low-frequency transconductance six times and left a doublet near 45 kHz: a slow settling tail.
      - moderate
      - first two units between the tails and a 0.2 pF MIM across R2, which still left a tail; then no network at all (one tail node) and a 0.4 pF MIM across R2
      - whole circuit, loop bench: 79.7 to 96.9 deg at all six points (ss_cold with no load 80.9 deg at 224 kHz); tran at 2.5 V: error 1.5 to 38.8 mV, ripple at most 9.2 mV, load step at most 134 mV
@@ -214,7 +214,7 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
    * - CL-6
      - At 2.5 V the start-up overshoots by 4 to 5 % and its tail is still 30 mV/us in the regulation window.
      - serious
-     - the lead network removed (CL-3); a faster amplifier had stalled the release (doc/failures.rst)
+     - the split-tail network removed (CL-3); a faster amplifier had stalled the release (doc/failures.rst)
      - signoff run at 2.5 V: error at most 38.8 mV, ripple at most 9.2 mV, undershoot at most 134 mV; make corners slow_hot: -5.018 V, 17.1 mV of ripple; the overshoot itself (to about -5.36 V at ss_cold) remains
    * - CL-7
      - The kit's Magic rules extract no p-well junction, and signoff accepts neither an extraction with the pw2dn diodes put back nor a schematic with them, so the benches cannot simulate the drawn core with its well junctions.

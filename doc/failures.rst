@@ -69,7 +69,7 @@ At ss_cold the pulldown's detector released the pump at VPUMP of about 1.45 V. T
 Regulation loop slow to settle
 ------------------------------
 
-The amplifier's lead network (four units between the split tail halves, with 9.2 pF across them) cut its low-frequency transconductance about six times and formed a doublet near 45 kHz. After the start-up overshoot the output crept by 30 mV/us through the regulation window, so the error and ripple read there at 2.5 V (248 mV and 29 mV) were a settling tail. The network is now two units, and a 0.2 pF MIM across R2 from VOUT to FB adds phase lead near the crossover. In the loop bench with a behavioural pump the phase margin is 75 to 82 deg at 0 and 50 uA at the three corners, with the crossover at 88 to 149 kHz.
+The amplifier's split-tail network (four units between the split tail halves, with 9.2 pF across them) cut its low-frequency transconductance about six times and formed a doublet near 45 kHz. After the start-up overshoot the output crept by 30 mV/us through the regulation window, so the error and ripple read there at 2.5 V (248 mV and 29 mV) were a settling tail. The network is now two units, and a 0.2 pF MIM across R2 from VOUT to FB adds phase lead near the crossover. In the loop bench with a behavioural pump the phase margin is 75 to 82 deg at 0 and 50 uA at the three corners, with the crossover at 88 to 149 kHz.
 
 Two units still cut the low-frequency transconductance about three times, which moved the loop's effective zero from 35 kHz (the Miller capacitor's series resistor) down to about 12 kHz. At 2.5 V the output overshot to -5.27 V at tt with no load and decayed with an 8 us time constant, with FB 30 to 47 mV below zero through the window, so the window read 142.8 mV of error and 32.7 mV of ripple at tt and the load step fell on the tail (301 mV at tt, 385 mV at ss_cold). With the same network the loop gain at ss_cold and no load was still 0.99 at 50 kHz: its crossover sat inside the doublet. The network is gone: the two tail sources feed one tail node, and the phase lead comes from the divider alone, whose MIM across R2 grew from 0.2 to 0.4 pF (zero near 160 kHz). A larger MIM (0.8 to 1.6 pF) pushed the crossover to 0.4 to 1.2 MHz with 31 deg left in the loop block bench and was not taken. In whole-circuit runs at 2.5 V the error fell to 3.3 mV (tt, no load) and 9.7 mV (ss_cold, 50 uA), the ripple to 4.8 and 6.0 mV, the load step to 170 and 92 mV, and the loop at ss_cold with no load crosses at 226 kHz with 80.7 deg. The start-up at 2.5 V still overshoots to -5.25 V (tt) and -5.36 V (ss_cold, 50 uA), because the amplifier's output slews at about 0.15 V/us and a lagging FB lifts J by 3 to 6 %, but it settles 1.5 to 4 us after the peak, before the window.
 
@@ -96,7 +96,7 @@ At 2.5 V the amplifier slews its output from VDD at about 0.14 V/us, so VPUMP re
 Planted pass-device fault no longer caught
 ------------------------------------------
 
-The planted fault that draws the pass device at half its width was caught by the function row only because the start-up at ss_cold, 2.5 V then ran out of time in the old loop. With the lead network removed, the half-width device still regulated (-4.966 V at ss_cold, start-up 17.5 us), so no row went from pass to fail. The fault is now a dropped digit, W=6 for 60, which leaves the output at -2.05 V at ss_cold and fails the function row. The design was not changed for it.
+The planted fault that draws the pass device at half its width was caught by the function row only because the start-up at ss_cold, 2.5 V then ran out of time in the old loop. With the split-tail network removed, the half-width device still regulated (-4.966 V at ss_cold, start-up 17.5 us), so no row went from pass to fail. The fault is now a dropped digit, W=6 for 60, which leaves the output at -2.05 V at ss_cold and fails the function row. The design was not changed for it.
 
 Settling measure failed on a run that never settles
 ---------------------------------------------------
@@ -106,4 +106,4 @@ With that fault the tran bench's settling measure (the last crossing of the 2 % 
 Extra corner stops at the release
 ---------------------------------
 
-``make corners`` at ff, 3.6 V, 27 C with low resistors and MIM stopped at 2.78 us with a timestep too small at a driver's first inverter, while VPUMP stood at 1.95 V and a stage-1 flying node at +1.25 V. The same corner ran to the end before the amplifier lost its lead network and half its output current, so the release now arrives on a different trajectory. The cause in the circuit is not found; it is listed with the driver's stop at a low VPUMP, which shows at the same node.
+``make corners`` at ff, 3.6 V, 27 C with low resistors and MIM stopped at 2.78 us with a timestep too small at a driver's first inverter, while VPUMP stood at 1.95 V and a stage-1 flying node at +1.25 V. The same corner ran to the end before the amplifier lost its split-tail network and half its output current, so the release now arrives on a different trajectory. The cause in the circuit is not found; it is listed with the driver's stop at a low VPUMP, which shows at the same node.

@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle model-records \
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle model-records wells \
         plotdeps plots plot-startup plot-loadstep plot-efficiency plot-loop
 
 all: netlist saves
@@ -62,6 +62,30 @@ clockloss: netlist saves
 	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) || { tail -20 $$dir/run.log; exit 1; }; \
 	    echo "clock loss, tt, 3.6 V, $$temp C:"; grep -E '^[a-z_]+ = ' $$dir/run.log; \
 	    $(PYTHON) benches/stress.py --listing $$dir/listing.txt --raw $$dir/stress.raw || exit 1; \
+	done
+
+# p-well forward bias of the pump core against a steady pump current at a
+# held VPUMP of 1.85 V, tt, 27 C, outside CI: five runs in parallel, about
+# 5 minutes
+WELLS_LOADS := 50 100 150 200 300
+
+wells: netlist pydeps
+	@for load in $(WELLS_LOADS); do \
+	    dir=build/wells/i$$load; mkdir -p $$dir; \
+	    sed -e '1d' -e 's|^\.include \([sb]\)|.include $(CURDIR)/\1|' benches/wells.sp > $$dir/body.sp; \
+	    { echo "negpump pump core at $$load uA, tt, 27 C"; \
+	      echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	      echo ".temp 27"; \
+	      echo ".param vdd=3.6 iload=$${load}e-6"; \
+	      for cell in driver stage; do echo ".include $(CURDIR)/build/netlist/$$cell.spice"; done; \
+	      echo ".include body.sp"; } > $$dir/run.sp; \
+	    (cd $$dir && ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	@for load in $(WELLS_LOADS); do \
+	    dir=build/wells/i$$load; \
+	    grep -q '^vout_v ' $$dir/run.log || { tail -20 $$dir/run.log; exit 1; }; \
+	    echo "pump current $$load uA:"; grep -E '^vout_v ' $$dir/run.log; \
+	    $(PYTHON) benches/stress.py --listing $$dir/listing.txt --raw $$dir/stress.raw | grep forward_v || exit 1; \
 	done
 
 # pump core layout: drawing, LVS reference without the estimated loads and

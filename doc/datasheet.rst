@@ -268,7 +268,33 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - flow
      - signoff run
 
-The junction forward bias is the one figure missed. It stays within 0.10 V in regulation but reaches 0.55 to 0.84 V at the release of the pump, in the first large transfers near 5 us and in the disable, on the stage wells and the drivers' gate-restore devices. At 2.5 V the start-up overshoots to about -5.25 V (tt) and -5.36 V (ss_cold) before it settles, and during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold, above the 5.5 V rating, while the rating row at 3.6 V is met.
+The junction forward bias is the one figure missed. It stays within 0.10 V in regulation but reaches 0.55 to 0.84 V at the release of the pump, in the first large transfers near 5 us and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump current
+     - VOUT
+     - Forward bias
+   * - 50 uA
+     - -5.223 V
+     - 0.097 V
+   * - 100 uA
+     - -4.943 V
+     - 0.131 V
+   * - 150 uA
+     - -4.690 V
+     - 0.199 V
+   * - 200 uA
+     - -4.444 V
+     - 0.262 V
+   * - 300 uA
+     - -3.913 V
+     - 0.389 V
+
+From the release until VOUT passes about -4 V the pump draws close to 1 mA, because the drivers need VPUMP of at least about 1.5 V to switch while the output starts at 0 V, so the start-up does not stay within 0.2 V with the present drivers and well selects. The design failures log gives the analysis and the attempts.
+
+At 2.5 V the start-up overshoots to about -5.25 V (tt) and -5.36 V (ss_cold) before it settles, and during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold, above the 5.5 V rating, while the rating row at 3.6 V is met.
 
 Typical performance
 -------------------

@@ -41,6 +41,41 @@ The open cause is the switch-gate nodes of the drivers, which float between rest
 
 The forward bias has three separate moments, each near 0.4 to 0.8 V: the release, the first transfers near 5 us, and the disable; the row stays listed with its best figure.
 
+Start-up transfers against the well selects
+-------------------------------------------
+
+``make wells`` holds VPUMP at 1.85 V and loads the pump core with a steady current at tt and 27 C. The largest forward bias, on stage 3's output-side wells, grows with the pump current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump current (uA)
+     - VOUT (V)
+     - Forward bias (V)
+   * - 50
+     - -5.223
+     - 0.097
+   * - 100
+     - -4.943
+     - 0.131
+   * - 150
+     - -4.690
+     - 0.199
+   * - 200
+     - -4.444
+     - 0.262
+   * - 300
+     - -3.913
+     - 0.389
+
+Each fall of a bottom plate takes its flying node below the stage output by the stage's deficit, which is VPUMP less the stage's drop from input to output. The output-side well stays at the output until that dip passes the threshold of its select device. In steady state the deficit is the pump current times 1/(2fC) of one stage (1.67 kOhm at 10 MHz and 30 pF), so the row needs the pump current below about 150 uA at every moment. With the 5.2 kOhm output resistance of the three stages that means three times VPUMP less the magnitude of VOUT must stay below about 0.8 V.
+
+At the release VOUT is at 0 V while the drivers, which run from VPUMP, need about 1.5 V to switch (the release comes at 1.5 to 1.8 V and the driver bench stops at 1.2 V). The first transfers therefore dip by 1.5 to 1.8 V, and the pump draws close to 1 mA until VOUT passes about -4 V. The dip is set by the node voltages, so neither a slower soft start nor skipped clock cycles reduce it. The ways out that remain were not tried:
+
+- A bottom-plate amplitude that starts near 0.3 V and follows a third of the output's magnitude. The switch-gate drive would then need a supply of its own, which the specification's technique (gate drive near the pump supply from one pass device) does not have. Within 150 uA only 100 uA is left to charge the 200 pF rail at 50 uA of load, so the ramp alone takes 10 us of the 20 us start-up.
+- Wells tied to the flying node before the edge, as the negpump architecture (section Blocks, stage) plans. Before the fall the flying node sits VPUMP above the output, so a well tied to it then forward-biases the output-side junction by VPUMP, and a well tied after the edge lags for the dead time as it does now.
+- Each output-side well coupled to a signal that falls with its bottom plate, at a ratio near 0.9. That takes about 0.5 pF a well charged every cycle, about 0.1 mW for the six wells or 8 % of the input power at 50 uA, which would take the efficiency at ff_hot from 20.2 % to about 18.7 %, below its 20 % row, unless the coupling runs only during start-up. It also changes the drawn core.
+
 Driver bench stops at VPUMP 1.2 V
 ---------------------------------
 

@@ -64,6 +64,7 @@ In a fresh clone `.ci/run` passed (SIGNOFF PASS for the pump core, SIGNOFF OPEN 
     make entoggle        # outside CI: EN toggled every 20 us at 3.6 V
     make clockloss       # outside CI: clock stopped 5 us with EN high, 3.6 V, -40 and 125 C
     make model-records   # outside CI: 2 ms of random EN and a slow VDD ramp on the model
+    make wells           # outside CI: p-well forward bias of the pump core against a steady pump current
     make plots           # outside CI: the datasheet's plots from runs under build/plots (needs matplotlib, which it installs)
 
 The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic, netgen, KLayout, Icarus, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. The make targets install the Python packages that the measurement scripts and their tests use (numpy, pytest) where they are missing. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that every failure is on the pending list.
@@ -74,7 +75,7 @@ The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic
 |---|---|
 | xschem/ | leaf cells: lvlshift, clkgen, driver, stage, passdev, erroramp, divider, pulldown |
 | spice/ | pumpcore (three drivers and three stages) and negpump, the top level |
-| benches/ | tran, loadstep, offset, loop, clockloss, entoggle and pumpcore decks; stress.py and loop_margin.py read their results |
+| benches/ | tran, loadstep, offset, loop, clockloss, entoggle, pumpcore and wells decks; stress.py and loop_margin.py read their results |
 | benches/blocks/ | one bench for each leaf cell, run with `ngspice -b` from the project's root |
 | layout/ | the Magic script that draws the pump core, its LVS reference, extraction and picture |
 | model/ | the real-number model and the bench that characterises it |

@@ -25,10 +25,10 @@ With the idle ties added, the first run of the whole circuit stopped at 2.45 us 
 
 The next run stopped at 5.53 us at a stage-1 input-side well, which an edge of its flying node had kicked 0.27 V above GND through the drain junction: with the diode areas reduced, nothing held the well. The estimated well capacitance and select devices of 2/0.5 instead of 1/0.5 fixed that stop.
 
-Forward-biased p-wells, five attempts
--------------------------------------
+Forward-biased p-wells, six attempts
+------------------------------------
 
-The row junctions_reversed (forward bias at most 0.2 V) is missed at every point of the whole signoff run, by 0.54 to 0.84 V. Five changes were tried, each measured with tran at tt and 50 uA.
+The row junctions_reversed (forward bias at most 0.2 V) is missed at every point of the whole signoff run, by 0.54 to 0.84 V. Six changes were tried, each measured with tran at tt and 50 uA.
 
 1. Select pairs of 2/0.5 on every switch well and an estimated 50 fF of well capacitance: 0.72 V. In regulation the input-side wells lagged their node on each 1 V/ns bottom-plate edge by 0.51 V, because a select NMOS only conducts once the edge has passed a threshold.
 2. Input-side selects of 8/0.5 and a 100 fF MIM from each input-side well to its flying node, so that the well rides the edge: 0.71 V overall, 0.09 V in regulation (0.53 V without the MIM in the single-stage bench, 0.10 V with it). The rest sits at the release of the pump and in the disable, on the drivers' gate restore devices, whose gate node is left below the stage output.
@@ -38,6 +38,8 @@ The open cause is the switch-gate nodes of the drivers, which float between rest
 
 4. A hold level for each stage: in every driver a PMOS from the pulldown's pull-up node, a clamp of three diode NMOS to the stage output and a resistor string to it, so that the level sits at the stage output while the pump runs and at most three thresholds above it otherwise, gating four ties on the switch gates and the stage's own ties. Tried with netlist edits and tran at tt, 3.3 V, 50 uA. With the gate ties to GND the disable still reached 0.53 V: a tie that lifts an output-side gate turns its switch on, the stage output jumps to its flying node, and the input-side gates, restored to that output, fall behind it. With the ties to the stage output, -40 C gave 0.86 V (the release, where the hold level of stage 2 trails its falling output) and 0.66 V in the disable (the stage-3 hold level rises later than the pulldown's own, so VOUT moves first), and 27 C stopped before the release with a timestep too small at a driver's first inverter, the same stop as in the driver bench at a low VPUMP. The pulldown's single pull-up could not feed four clamps (it sagged to 1.4 V). Not taken into the design.
 5. A release in which only one half falls first: the clock generator's phases run from RUN alone, and each half's bottom-plate phase is released by a latch set while GO and that half's own phase are high, so the first fall of each half is its normal one, half a period apart. The clock generator's bench showed no double fall at six release moments (two inside the gaps), and tran at tt, 3.3 V, 50 uA started in 9.8 us, but the release still forward-biased by 0.72 V. The first fall from the precharged state takes a flying node from 0.28 V to -1.30 V while IN and OUT still sit near 0 V; the output switches, whose gates rest near 0 V, conduct like diodes and drag n1 and n2 down by 1 V within a nanosecond; the input-side well of the half that did not fall and the output-side well of the half that did lag by a threshold (0.70 V); and the gate-restore pairs, with both gates near 0 V, hold no reference until the first switch phase. Not taken into the design, since it moved no row.
+
+6. Switch gates refreshed through the disable: the clock generator's phase cores kept running while RUN is low, so that the switch phases went on toggling after the bottom-plate phases had stopped and the restore pairs restored every switch gate to its stage output each half period, with the pulldown's NMOS drawn 4/1 instead of 20/1 so that VOUT rose at about 2 V/us instead of 18 V/us. Tried with netlist edits and tran at tt, 3.6 V, 50 uA, 27 C, run to 26 us. Regulation did not change (-4.999 V, 4.8 mV of ripple, 20.8 %), but the disable still reached 0.74 V, for two reasons. The bottom plates, stopped high, lift each flying node by VPUMP, and the next switch phase passes that to the stage output, which then rises by up to 1 V within one half period, so a gate that ends its high phase comes down below the moved output. The switch phases also draw about 0.3 mA from VPUMP, which with the pass device off fell from 1.45 to 0.65 V within 0.7 us, below the level at which the restore pairs conduct, while VOUT was still at -0.5 V. A first form, with the phase cores running before the release as well, turned the switches on while the precharge raised the bottom plates and stopped at 1.74 us with a timestep too small at a driver's first inverter, with n1 at +0.25 V. Not taken into the design.
 
 The forward bias has three separate moments, each near 0.4 to 0.8 V: the release, the first transfers near 5 us, and the disable; the row stays listed with its best figure.
 

@@ -25,10 +25,10 @@ With the idle ties added, the first run of the whole circuit stopped at 2.45 us 
 
 The next run stopped at 5.53 us at a stage-1 input-side well, which an edge of its flying node had kicked 0.27 V above GND through the drain junction: with the diode areas reduced, nothing held the well. The estimated well capacitance and select devices of 2/0.5 instead of 1/0.5 fixed that stop.
 
-Forward-biased p-wells, six attempts
-------------------------------------
+Forward-biased p-wells, eight attempts
+--------------------------------------
 
-The row junctions_reversed (forward bias at most 0.2 V) is missed at every point of the whole signoff run, by 0.54 to 0.84 V. Six changes were tried, each measured with tran at tt and 50 uA.
+The row junctions_reversed (forward bias at most 0.2 V) is missed at every point of the whole signoff run, by 0.54 to 0.84 V. Eight changes were tried, each measured with tran at tt and 50 uA.
 
 1. Select pairs of 2/0.5 on every switch well and an estimated 50 fF of well capacitance: 0.72 V. In regulation the input-side wells lagged their node on each 1 V/ns bottom-plate edge by 0.51 V, because a select NMOS only conducts once the edge has passed a threshold.
 2. Input-side selects of 8/0.5 and a 100 fF MIM from each input-side well to its flying node, so that the well rides the edge: 0.71 V overall, 0.09 V in regulation (0.53 V without the MIM in the single-stage bench, 0.10 V with it). The rest sits at the release of the pump and in the disable, on the drivers' gate restore devices, whose gate node is left below the stage output.
@@ -40,6 +40,9 @@ The open cause is the switch-gate nodes of the drivers, which float between rest
 5. A release in which only one half falls first: the clock generator's phases run from RUN alone, and each half's bottom-plate phase is released by a latch set while GO and that half's own phase are high, so the first fall of each half is its normal one, half a period apart. The clock generator's bench showed no double fall at six release moments (two inside the gaps), and tran at tt, 3.3 V, 50 uA started in 9.8 us, but the release still forward-biased by 0.72 V. The first fall from the precharged state takes a flying node from 0.28 V to -1.30 V while IN and OUT still sit near 0 V; the output switches, whose gates rest near 0 V, conduct like diodes and drag n1 and n2 down by 1 V within a nanosecond; the input-side well of the half that did not fall and the output-side well of the half that did lag by a threshold (0.70 V); and the gate-restore pairs, with both gates near 0 V, hold no reference until the first switch phase. Not taken into the design, since it moved no row.
 
 6. Switch gates refreshed through the disable: the clock generator's phase cores kept running while RUN is low, so that the switch phases went on toggling after the bottom-plate phases had stopped and the restore pairs restored every switch gate to its stage output each half period, with the pulldown's NMOS drawn 4/1 instead of 20/1 so that VOUT rose at about 2 V/us instead of 18 V/us. Tried with netlist edits and tran at tt, 3.6 V, 50 uA, 27 C, run to 26 us. Regulation did not change (-4.999 V, 4.8 mV of ripple, 20.8 %), but the disable still reached 0.74 V, for two reasons. The bottom plates, stopped high, lift each flying node by VPUMP, and the next switch phase passes that to the stage output, which then rises by up to 1 V within one half period, so a gate that ends its high phase comes down below the moved output. The switch phases also draw about 0.3 mA from VPUMP, which with the pass device off fell from 1.45 to 0.65 V within 0.7 us, below the level at which the restore pairs conduct, while VOUT was still at -0.5 V. A first form, with the phase cores running before the release as well, turned the switches on while the precharge raised the bottom plates and stopped at 1.74 us with a timestep too small at a driver's first inverter, with n1 at +0.25 V. Not taken into the design.
+
+7. The disable as the plan describes it, with the bottom plates stopped low: the bottom-plate phases forced low by the clock generator's sampled-enable latches, the switch phases running on through the discharge, the pass device held on through a weak pull-down on its gate so that its own clamp kept VPUMP at 2.35 to 2.44 V, the pulldown's NMOS at 4/1, and a timer of about 3.9 us that then ends the discharge. Tried with netlist edits and schematics, tran at tt, 3.6 V, 50 uA, 27 C, run to 28 us. Start-up, regulation and efficiency did not change, but the disable reached 0.75 V (0.87 V at -40 C) and gate_v rose to 7.6 V. The last fall of the bottom plates and one switch phase take n1 and n2 down by 0.6 to 0.8 V, the stage ties then lift them by about 0.6 V within one half period, and the switch gates lag that step by 0.75 V. VOUT still rose at about 7 V/us, above the 2.5 V/us that a refresh every 50 ns can follow. The gate stress comes from the higher VPUMP. Not taken into the design.
+8. Output-side wells coupled through 0.5 to 1 pF to a driver node that falls with its bottom plate and rises slowly, with a HOLD-gated tie for the precharge and a tie gated by the input-switch gate that holds the well at the output during the slow rise. Tried with netlist edits and tran at tt, 3.6 V, 50 uA, 27 C. The output-side wells improved from 0.41 to 0.13 V between 4.5 and 10 us, but the row stayed at 0.72 V, on the input-side wells of stage 2 against n1. On every start-up edge n1 and n2, which carry almost no capacitance of their own, are dragged about 1 V within 1 to 2 ns by the previous stage's output switch, which conducts like a diode before its gate is restored, and no coupling timed to the bottom plates follows that. The couplers cost 2.6 to 3 points of efficiency (17.8 % at tt with 1 pF), and three of the four variants stopped with a timestep too small at a driver's first inverter. Not taken into the design.
 
 The forward bias has three separate moments, each near 0.4 to 0.8 V: the release, the first transfers near 5 us, and the disable; the row stays listed with its best figure.
 
@@ -72,11 +75,11 @@ Start-up transfers against the well selects
 
 Each fall of a bottom plate takes its flying node below the stage output by the stage's deficit, which is VPUMP less the stage's drop from input to output. The output-side well stays at the output until that dip passes the threshold of its select device. In steady state the deficit is the pump current times 1/(2fC) of one stage (1.67 kOhm at 10 MHz and 30 pF), so the row needs the pump current below about 150 uA at every moment. With the 5.2 kOhm output resistance of the three stages that means three times VPUMP less the magnitude of VOUT must stay below about 0.8 V.
 
-At the release VOUT is at 0 V while the drivers, which run from VPUMP, need about 1.5 V to switch (the release comes at 1.5 to 1.8 V and the driver bench stops at 1.2 V). The first transfers therefore dip by 1.5 to 1.8 V, and the pump draws close to 1 mA until VOUT passes about -4 V. The dip is set by the node voltages, so neither a slower soft start nor skipped clock cycles reduce it. The ways out that remain were not tried:
+At the release VOUT is at 0 V while the drivers, which run from VPUMP, need about 1.5 V to switch (the release comes at 1.5 to 1.8 V and the driver bench stops at 1.2 V). The first transfers therefore dip by 1.5 to 1.8 V, and the pump draws close to 1 mA until VOUT passes about -4 V. The dip is set by the node voltages, so neither a slower soft start nor skipped clock cycles reduce it. Three ways out were considered:
 
-- A bottom-plate amplitude that starts near 0.3 V and follows a third of the output's magnitude. The switch-gate drive would then need a supply of its own, which the specification's technique (gate drive near the pump supply from one pass device) does not have. Within 150 uA only 100 uA is left to charge the 200 pF rail at 50 uA of load, so the ramp alone takes 10 us of the 20 us start-up.
-- Wells tied to the flying node before the edge, as the negpump architecture (section Blocks, stage) plans. Before the fall the flying node sits VPUMP above the output, so a well tied to it then forward-biases the output-side junction by VPUMP, and a well tied after the edge lags for the dead time as it does now.
-- Each output-side well coupled to a signal that falls with its bottom plate, at a ratio near 0.9. That takes about 0.5 pF a well charged every cycle, about 0.1 mW for the six wells or 8 % of the input power at 50 uA, which would take the efficiency at ff_hot from 20.2 % to about 18.7 %, below its 20 % row, unless the coupling runs only during start-up. It also changes the drawn core.
+- A bottom-plate amplitude that starts near 0.3 V (not tried) and follows a third of the output's magnitude. The switch-gate drive would then need a supply of its own, which the specification's technique (gate drive near the pump supply from one pass device) does not have. Within 150 uA only 100 uA is left to charge the 200 pF rail at 50 uA of load, so the ramp alone takes 10 us of the 20 us start-up.
+- Wells tied to the flying node before the edge (not tried, for the reason below), as the negpump architecture (section Blocks, stage) plans. Before the fall the flying node sits VPUMP above the output, so a well tied to it then forward-biases the output-side junction by VPUMP, and a well tied after the edge lags for the dead time as it does now.
+- Each output-side well coupled to a signal that falls with its bottom plate, at a ratio near 0.9. That takes about 0.5 pF a well charged every cycle, about 0.1 mW for the six wells or 8 % of the input power at 50 uA, which would take the efficiency at ff_hot from 20.2 % to about 18.7 %, below its 20 % row, unless the coupling runs only during start-up. Attempt 8 tried it: the output-side wells came within 0.13 V after 4.5 us, but the input-side wells, dragged by n1 and n2, kept the row at 0.72 V.
 
 Driver bench stops at VPUMP 1.2 V
 ---------------------------------

@@ -219,7 +219,7 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
    * - CL-7
      - The kit's Magic rules extract no p-well junction, and signoff accepts neither an extraction with the pw2dn diodes put back nor a schematic with them, so the benches cannot simulate the drawn core with its well junctions.
      - moderate
-     - the signoff run keeps the schematic core; make tran-extracted runs tt on the extracted core with the diodes put back
+     - the signoff run keeps the schematic core; make tran-extracted runs tt on the extracted core with the diodes put back; with the wells brought out as ports sign-off simulates the extraction, but that run missed efficiency at 3.6 V (18.92 % at tt) and was not taken
      - tran-extracted, tt, 3.3 V, 50 uA, with the current amplifier and divider: -4.998 V, 4.5 mV of ripple, start-up 9.7 us, efficiency 21.7 %, forward_v 0.72 V; pumpcore's own configuration passes DRC, LVS and its held-VPUMP row on Magic's extraction
    * - CL-8
      - At ff_hot and 3.6 V the efficiency was 19.83 % against 20 %: the amplifier's output stage drew 9.4 uA, and the pulldown's release detector kept drawing 1.8 uA after the release.
@@ -229,5 +229,5 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
    * - CL-9
      - The forward bias has three moments: the release (the first fall from the precharged state drops a flying node 1.6 V while IN and OUT sit at 0 V, and the switch gates rest at 0 V), the first large transfers near 5 us (output-side wells, a 0.5 V dip below VOUT inside the select pair's dead band), and the disable (the drivers' gate-restore devices, whose gate nodes float below the stage output).
      - serious
-     - open; a one-sided release and a stage-referred hold for the gate ties were tried and did not move the row (doc/failures.rst, attempts 4 and 5)
+     - open; eight attempts, among them a one-sided release, a stage-referred hold, a gate refresh through the disable, a disable with the bottom plates low and start-up coupling of the output-side wells, did not move the row; the start-up transfers draw close to 1 mA, and make wells shows the forward bias passing 0.2 V at about 150 uA (doc/failures.rst)
      - row junctions_reversed: 0.84 V at worst (ff_hot, -40 C, 3.6 V), 0.09 to 0.10 V in regulation; listed

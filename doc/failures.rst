@@ -147,3 +147,13 @@ Extra corner stops at the release
 ---------------------------------
 
 ``make corners`` at ff, 3.6 V, 27 C with low resistors and MIM stopped at 2.78 us with a timestep too small at a driver's first inverter, while VPUMP stood at 1.95 V and a stage-1 flying node at +1.25 V. The same corner ran to the end before the amplifier lost its split-tail network and half its output current, so the release now arrives on a different trajectory. The cause in the circuit is not found; it is listed with the driver's stop at a low VPUMP, which shows at the same node.
+
+Drawn core in every bench
+-------------------------
+
+The drawn core can carry its well junctions into sign-off if it brings its stage outputs and its twelve switch wells out as ports: the level above then holds the p-well diodes and the bottom capacitance of each well, generated from the drawing, and sign-off simulates Magic's extraction of the core in every bench. With that change pumpcore's own sign-off passed (DRC, LVS, extraction, its held-VPUMP row and the planted missing tie), and the model bench agreed within 3.2 mV at tt. The whole run of a fresh clone on 8 cores then failed and took 79 minutes, so the change was not taken onto the main line:
+
+- Efficiency at tt, 3.6 V, 50 uA fell from 20.84 to 18.92 % (20.73 % with the schematic core and the generated well junctions). VPUMP stayed within 5 mV and the blocks outside the core drew the same current while the pump was stopped, but the supply rose from 333 to 366 uA. On the pump-core bench at a held VPUMP of 1.76 V with ideal phases the extracted core drew less than the schematic (264 against 292 uA), and slowing the ideal phase edges from 1 to 6 ns moved that by under 1 uA. The extraction puts 36 to 44 fF on each phase bus to ground and 21 to 36 fF between neighbouring buses, which slows the clock generator's 0.84 um output stages to 4 to 6 ns edges. Output stages four times wider made it worse (17.37 %, and 17.23 % with their prompt predecessors widened too), so the clock generator's own shoot-through is the first suspect. The cause is not found.
+- The output error at ss_cold, 2.5 V, no load rose to 157.6 mV against 150 mV, and the loop bench at ss_cold with no load found no tone pair around unit gain.
+- The planted pass-device fault stopped with a timestep too small at 4.5 us at tt instead of failing the function row.
+

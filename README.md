@@ -43,9 +43,9 @@ Figures marked *schematic* come from the whole signoff run of `make check` on 8 
 
 The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is 5.1 mV at tt and 7.1 mV at worst (ff_hot) against its 30 mV budget. signoff/pending lists what is open, doc/failures.rst gives the causes found, doc/corners.rst the runs beyond the three corners, and doc/datasheet.rst the full table with the plots.
 
-The one row missed is the junction forward bias, 0.09 V in regulation but 0.55 to 0.84 V at three moments: the release of the pump, the first large transfers near 5 us, and the disable. Five attempts are in the failures log. At 2.5 V the start-up still overshoots to about -5.25 V (tt) and -5.36 V (ss_cold, 50 uA) before it settles, 1.5 to 4 us after the peak; during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold (listed; the rating row at 3.6 V is met).
+The one row missed is the junction forward bias, 0.09 V in regulation but 0.55 to 0.84 V at three moments: the release of the pump, the first large transfers near 5 us, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. At 2.5 V the start-up still overshoots to about -5.25 V (tt) and -5.36 V (ss_cold, 50 uA) before it settles, 1.5 to 4 us after the peak; during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold (listed; the rating row at 3.6 V is met).
 
-The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core, because sign-off accepts no extraction that carries the p-well junctions (listed).
+The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core. With the core's wells brought out as ports, sign-off can simulate the extraction, but that run missed the efficiency row at 3.6 V (18.92 % at tt), so it is not on the main line (listed, with the figures in the failures log).
 
 The clock-loss run (`make clockloss`, tt, 3.6 V, no load) brings the output back without overshoot: at most -4.995 V at -40 C and -5.011 V at 125 C after the clock's return.
 

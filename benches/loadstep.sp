@@ -19,44 +19,49 @@ ren en_src en 50
 
 xdut vdd vccd 0 clk en vref vout negpump
 
-* rail, load steps from 5 to 50 uA in 100 ns at 15.5 us
+* rail, load steps from 5 to 50 uA in 100 ns at 19.5 us, once the 2.5 V start-up has settled
 crail vout 0 200p
-iload 0 vout pwl(0 5u 15.5u 5u 15.6u 50u)
+iload 0 vout pwl(0 5u 19.5u 5u 19.6u 50u)
 
 .save v(vout)
 
 .control
 set num_threads=1
-tran 1n 25.5u
+tran 1n 29.5u
 write loadstep.raw v(vout)
 
 let vbefore = 1
+let vearlier = -1
 let vpeak = 1
 let worst = -99
 let last = 1
 let texit = 0
-meas tran vbefore avg v(vout) from=14.5u to=15.5u
-meas tran vpeak max v(vout) from=15.5u to=25.5u
+meas tran vbefore avg v(vout) from=18.5u to=19.5u
+meas tran vearlier avg v(vout) from=17.5u to=18.5u
+meas tran vpeak max v(vout) from=19.5u to=29.5u
 let undershoot_mv = 1000 * abs(vpeak - vbefore)
 
 * recovery: last exit from the 150 mV band around -5.0 V after the step
 let outside = abs(v(vout) + 5.0) - 0.15
-meas tran worst max outside from=15.5u to=25.5u
-meas tran last find outside at=25.5u
+meas tran worst max outside from=19.5u to=29.5u
+meas tran last find outside at=29.5u
 if worst < 0
   let recovery_us = 0
 else
   if last > 0
     let recovery_us = 12
   else
-    meas tran texit when outside=0 cross=last from=15.5u to=25.5u
-    let recovery_us = (texit - 15.5e-6) * 1e6
-    if texit < 15.5e-6
+    meas tran texit when outside=0 cross=last from=19.5u to=29.5u
+    let recovery_us = (texit - 19.5e-6) * 1e6
+    if texit < 19.5e-6
       let recovery_us = -1
     end
   end
 end
-if vbefore < 0 & vpeak < 0 & worst > -50 & recovery_us >= 0
+* a rail still drifting by a tenth of the band before the step has not settled
+let drift_mv = 1000 * abs(vbefore - vearlier)
+echo "drift_mv = $&drift_mv"
+if vbefore < 0 & vpeak < 0 & worst > -50 & recovery_us >= 0 & drift_mv < 15
   echo "undershoot_mv = $&undershoot_mv"
   echo "recovery_us = $&recovery_us"
 end

@@ -65,7 +65,11 @@ def loop_gain(vectors, tones=TONES_HZ, window=WINDOW_S, step=STEP_S):
 
 
 def margin(tones, gains):
-    """(phase margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
+    """(phase margin in degrees, crossover in Hz) at the fall of |T| through 1.
+
+    A gain that rises through 1 again above the crossover has a second
+    crossover whose margin the tones cannot be trusted to show, so it fails.
+    """
     magnitude = np.abs(gains)
     phase = np.degrees(np.angle(gains))
     # a loop gain with phase lead would be positive feedback at DC, so the
@@ -74,6 +78,10 @@ def margin(tones, gains):
     for index in range(len(tones) - 1):
         high, low = magnitude[index], magnitude[index + 1]
         if high >= 1.0 > low:
+            later = magnitude[index + 1:]
+            if np.any(later >= 1.0):
+                raise LoopError("|T| rises through 1 again above the crossover: " +
+                                ", ".join(f"{f / 1e3:g} kHz {m:.3g}" for f, m in zip(tones, magnitude)))
             share = np.log(high) / np.log(high / low)
             lf = np.log(tones[index]) + share * np.log(tones[index + 1] / tones[index])
             angle = phase[index] + share * (phase[index + 1] - phase[index])

@@ -12,8 +12,8 @@ vout vout 0 -5
 * only resolves to the step and the pass device's drain junction conducts.
 rpump vpump 0 7.6k
 
-xamp 0 fb pg vdd 0 erroramp
-xdiv vref j fb vout runb 0 divider
+xamp ss fb pg vdd 0 erroramp
+xdiv vref fb ss vout run runb 0 divider
 xpass vdd vpump pg run runb vref 0 passdev
 
 .control

@@ -155,6 +155,12 @@ def stress(mosfets, diodes, vectors):
         if wave[index] > worst[key][0]:
             worst[key] = (float(wave[index]), device, float(time[index]))
 
+    # an NMOS whose body is not the substrate sits in an isolated p-well, and a
+    # well without its diode would drop out of forward_v and dnw_v unseen
+    for mos in mosfets:
+        if mos["kind"] == "n" and mos["b"] not in ("0", "gnd!") and mos["b"] not in wells:
+            raise StressError(f"{mos['name']} has its body on {mos['b']}, a p-well with no pw2dn diode")
+
     for mos in mosfets:
         vd, vg, vs, vb = node(mos["d"]), node(mos["g"]), node(mos["s"]), node(mos["b"])
         keep("gate_v", np.maximum.reduce([abs(vg - vs), abs(vg - vd), abs(vg - vb)]), mos["name"])

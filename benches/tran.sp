@@ -30,9 +30,8 @@ iload 0 vout {iload}
 .control
 set num_threads=1
 listing e > listing.txt
-tran 1n 23u
+tran 1n 24u
 rusage time
-write stress.raw
 
 * window of ten clock periods before EN falls at 21.5 us
 let pdd = -v(vdd_src) * i(vvdd)
@@ -41,7 +40,13 @@ let pref = -v(vref_src) * i(vvref)
 let vout_v = 1
 let vidle = 1
 let vend = -9
+let vpeak = 1
+let vfirst = 1
+let vsecond = -1
 meas tran vout_v avg v(vout) from=20.5u to=21.5u
+meas tran vfirst avg v(vout) from=20.5u to=21u
+meas tran vsecond avg v(vout) from=21u to=21.5u
+meas tran vpeak min v(vout) from=1u to=21.5u
 meas tran vmax max v(vout) from=20.5u to=21.5u
 meas tran vmin min v(vout) from=20.5u to=21.5u
 meas tran idd avg i(vvdd) from=20.5u to=21.5u
@@ -50,7 +55,7 @@ meas tran pin_dd avg pdd from=20.5u to=21.5u
 meas tran pin_ccd avg pccd from=20.5u to=21.5u
 meas tran pin_ref avg pref from=20.5u to=21.5u
 meas tran vidle max v(vout) from=0 to=1u
-meas tran vend find v(vout) at=23u
+meas tran vend find v(vout) at=24u
 
 * last time outside the 2 % band around the window's mean, after EN rises; a
 * vector search rather than a measure, so that a run that never settles still
@@ -64,7 +69,12 @@ let ripple_mv = 1000 * (vmax - vmin)
 let startup_us = (tsettle - 1.001e-6) * 1e6
 let supply_ua = -(idd + iccd) * 1e6
 let vidle_mv = 1000 * vidle
-if vout_v < 0
+let drift_mv = 1000 * abs(vsecond - vfirst)
+echo "drift_mv = $&drift_mv"
+
+* a window that still drifts by more than a tenth of the 150 mV band has not
+* settled, so its figures are withheld
+if vout_v < 0 & drift_mv < 15
   echo "vout_v = $&vout_v"
   echo "vout_error_mv = $&vout_error_mv"
   echo "ripple_mv = $&ripple_mv"
@@ -80,7 +90,17 @@ if tsettle > 1.001e-6
     echo "startup_us = $&startup_us"
   end
 end
+if vpeak < 0
+  echo "startup_peak_v = $&vpeak"
+end
 echo "# idle: most positive vout $&vidle_mv mV"
-echo "# disable: vout $&vend V at 23 us"
+echo "# disable: vout $&vend V at 24 us"
+
+* device figures only for a run whose disable brought the rail back above -0.3 V
+if vend > -0.3
+  write stress.raw
+else
+  echo "# disable incomplete: no device figures"
+end
 .endc
 .end

@@ -197,42 +197,43 @@ def divider(setup):
     vdd, vref = setup["vdd"], setup["vref"]
     body = f"""
 * tap against the output at two levels; each reference through 1 kOhm as in the benches
+vvdd vdd 0 {vdd}
 vref1 ref1 0 {vref}
 rref1 ref1 vref1 1k
 vout1 out1 0 -5.0
-xdiv1 vref1 j1 fb1 out1 0 0 divider
+xdiv1 vref1 fb1 ss1 out1 vdd 0 0 divider
 vref2 ref2 0 {vref}
 rref2 ref2 vref2 1k
 vout2 out2 0 -5.5
-xdiv2 vref2 j2 fb2 out2 0 0 divider
+xdiv2 vref2 fb2 ss2 out2 vdd 0 0 divider
 
-* soft start released at 1 us with the output held
+* soft-start ramp released at 1 us with the output at GND, as at a start
 vref3 ref3 0 {vref}
 rref3 ref3 vref3 1k
-vout3 out3 0 -5.0
-vclr clr 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-xdiv3 vref3 j3 fb3 out3 clr 0 divider
+vout3 out3 0 0
+vrun run 0 pwl(0 0 1u 0 1.001u {vdd})
+vrunb runb 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xdiv3 vref3 fb3 ss3 out3 run runb 0 divider
 
-* a 0.1 V step of the output, which reaches FB at once through the feed-forward capacitor
+* a 1 V step of the output, which reaches FB at once through the feed-forward capacitor
 vref4 ref4 0 {vref}
 rref4 ref4 vref4 1k
-vout4 out4 0 pwl(0 -5.0 20u -5.0 20.002u -5.1)
-xdiv4 vref4 j4 fb4 out4 0 0 divider
+vout4 out4 0 pwl(0 -5.0 20u -5.0 20.002u -6.0)
+xdiv4 vref4 fb4 ss4 out4 vdd 0 0 divider
 
-* each FB loaded by the amplifier, its output into a pass gate
-vvdd vdd 0 {vdd}
+* each FB and SS loaded by the amplifier, its output into a pass gate
 vvpump vpump 0 1.8
-xamp3 0 fb3 pg3 vdd 0 erroramp
+xamp3 ss3 fb3 pg3 vdd 0 erroramp
 xpass3 vdd vpump pg3 vdd 0 vref3 0 passdev
-xamp4 0 fb4 pg4 vdd 0 erroramp
+xamp4 ss4 fb4 pg4 vdd 0 erroramp
 xpass4 vdd vpump pg4 vdd 0 vref4 0 passdev
 
 .control
 set num_threads=1
 op
-let j_a = v(j1)
+let j_a = v(xdiv1.j)
 let fb_a = v(fb1)
-let j_b = v(j2)
+let j_b = v(xdiv2.j)
 let fb_b = v(fb2)
 echo "j_a = $&j_a"
 echo "fb_a = $&fb_a"
@@ -240,22 +241,28 @@ echo "j_b = $&j_b"
 echo "fb_b = $&fb_b"
 tran 10n 31u
 set wr_singlescale
-wrdata divider_soft.dat v(j3) v(fb3)
+wrdata divider_step.dat v(xdiv4.j) v(fb4) v(out4)
 meas tran fb_before find v(fb4) at=19.9u
 meas tran fb_after find v(fb4) at=20.01u
-let lead_share = (fb_after - fb_before) / -0.1
+let lead_share = (fb_after - fb_before) / -1.0
 echo "lead_share = $&lead_share"
-meas tran j_final avg v(j3) from=29u to=31u
-let j_level = 0.632 * j_final
-meas tran j_cross when v(j3)=$&j_level rise=1
-let soft_start_tau = j_cross - 1.001u
-echo "j_final = $&j_final"
-echo "soft_start_tau = $&soft_start_tau"
+
+* ramp rate at SS between 80 and 20 % of its start
+meas tran ss_start find v(ss3) at=0.99u
+meas tran ss_end find v(ss3) at=19u
+let level_hi = 0.8 * ss_start
+let level_lo = 0.2 * ss_start
+meas tran t_hi when v(ss3)=$&level_hi fall=1
+meas tran t_lo when v(ss3)=$&level_lo fall=1
+let soft_start_rate = (level_hi - level_lo) / (t_lo - t_hi)
+echo "ss_start = $&ss_start"
+echo "ss_end = $&ss_end"
+echo "soft_start_rate = $&soft_start_rate"
 .endc
 """
-    values = run_deck(setup, "divider", "negpump model: divider ratios and soft start", body)
-    names = ["j_a", "fb_a", "j_b", "fb_b", "j_final", "soft_start_tau", "lead_share"]
-    return dict(zip(names, require(values, names, "the divider bench"))), setup["dir"] / "divider_soft.dat"
+    values = run_deck(setup, "divider", "negpump model: divider ratios, soft-start ramp and output step", body)
+    names = ["j_a", "fb_a", "j_b", "fb_b", "ss_start", "ss_end", "soft_start_rate", "lead_share"]
+    return dict(zip(names, require(values, names, "the divider bench"))), setup["dir"] / "divider_step.dat"
 
 
 def pulldown(setup, vpump):

@@ -20,9 +20,9 @@ def characterise(setup):
     core = extract.pump(blocks.pump(setup))
 
     # divider, then the working VPUMP that its target asks for
-    divider_bench, soft_path = blocks.divider(setup)
+    divider_bench, step_path = blocks.divider(setup)
     divide = extract.divider(divider_bench)
-    lag = extract.feedback_lag(extract.read_table(soft_path, 2), divide["tap_fb"])
+    lag = extract.feedback_lag(extract.read_table(step_path, 3), divide["tap_fb"])
     if not 0 <= divider_bench["lead_share"] < 1:
         raise ExtractionError(f"share of an output step at FB {divider_bench['lead_share']:.4g} is out of range")
     target = extract.regulated_vout(divide, 0.0)
@@ -73,7 +73,7 @@ def characterise(setup):
         "J_ZERO_V": divide["j_zero"],
         "TAP_J": divide["tap_j"],
         "TAP_FB": divide["tap_fb"],
-        "SOFT_START_S": divide["soft_start_tau"],
+        "SOFT_START_V_PER_S": divide["soft_start_rate"],
         "FB_LAG_S": lag,
         "FB_LEAD_SHARE": divider_bench["lead_share"],
     }, vpump

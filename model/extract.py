@@ -148,7 +148,11 @@ def crossing(frequency, magnitude, level, start):
 
 
 def divider(bench, vout_a=-5.0, vout_b=-5.5):
-    """J and FB as straight lines in VOUT: J = J0 + a VOUT and FB = J + b (VOUT - J)."""
+    """J and FB as straight lines in VOUT: J = J0 + a VOUT and FB = J + b (VOUT - J).
+
+    The soft start is a ramp of SS, the amplifier's reference input, from FB's level
+    at the release down to GND at a constant rate.
+    """
     span = vout_a - vout_b
     tap_j = (bench["j_a"] - bench["j_b"]) / span
     slope_fb = (bench["fb_a"] - bench["fb_b"]) / span
@@ -156,11 +160,13 @@ def divider(bench, vout_a=-5.0, vout_b=-5.5):
     if not 0 < tap_j < slope_fb < 1:
         raise ExtractionError(f"divider slopes {tap_j:.4g} (J) and {slope_fb:.4g} (FB) are out of order")
     tap_fb = (slope_fb - tap_j) / (1 - tap_j)
-    if abs(bench["j_final"] - bench["j_a"]) > 0.01:
-        raise ExtractionError("the soft start does not end at the dc level of J")
-    if not 0.1e-6 < bench["soft_start_tau"] < 30e-6:
-        raise ExtractionError(f"soft-start time constant {bench['soft_start_tau']:.4g} s is out of range")
-    return {"tap_j": tap_j, "j_zero": j_zero, "tap_fb": tap_fb, "soft_start_tau": bench["soft_start_tau"]}
+    if abs(bench["ss_end"]) > 0.005:
+        raise ExtractionError(f"the soft-start ramp ends at {bench['ss_end']:.4g} V, not at GND")
+    if not 0.2 < bench["ss_start"] < 1.2:
+        raise ExtractionError(f"the soft-start ramp starts at {bench['ss_start']:.4g} V")
+    if not 1e3 < bench["soft_start_rate"] < 1e6:
+        raise ExtractionError(f"soft-start rate {bench['soft_start_rate']:.4g} V/s is out of range")
+    return {"tap_j": tap_j, "j_zero": j_zero, "tap_fb": tap_fb, "soft_start_rate": bench["soft_start_rate"]}
 
 
 def regulated_vout(divide, offset):
@@ -207,24 +213,26 @@ def drain_lowering(fit, low_table, vdd, headroom_fit, headroom_low):
     return (fit["vt"] - vt_low) / (headroom_low - headroom_fit)
 
 
-def feedback_lag(table, tap_fb, release=1.0e-6):
-    """Time constant of FB behind J after the soft start's release, the output held.
+def feedback_lag(table, tap_fb, step=20.0e-6):
+    """Time constant with which FB settles after an output step, the part passed at
+    once by the feed-forward capacitor left out.
 
-    FB follows x = (1 - b) J + b VOUT with a first-order lag, so the area between x and FB
-    over the whole step equals the lag times FB's total change.
+    FB relaxes towards x = (1 - b) J + b VOUT with a first-order lag, so the area
+    between FB and x after the step equals the lag times FB's distance from x just
+    after it.
     """
-    time, j, fb = table[:, 0], table[:, 1], table[:, 2]
-    after = time >= release
+    time, j, fb, vout = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    after = time >= step + 5.0e-9
     if after.sum() < 10:
-        raise ExtractionError("the soft-start record ends before its release")
-    time, j, fb = time[after], j[after], fb[after]
-    offset = fb[0] - (1 - tap_fb) * j[0]
-    gap = (1 - tap_fb) * j + offset - fb
+        raise ExtractionError("the output-step record ends before its step")
+    time, j, fb, vout = time[after], j[after], fb[after], vout[after]
+    gap = fb - ((1 - tap_fb) * j + tap_fb * vout)
+    if abs(gap[0]) < 1e-3:
+        raise ExtractionError(f"FB starts only {gap[0]:.4g} V from its settled level after the step")
+    if abs(gap[-1]) > 0.05 * abs(gap[0]):
+        raise ExtractionError("FB has not settled by the end of the output-step record")
     area = float(np.sum(0.5 * (gap[1:] + gap[:-1]) * np.diff(time)))
-    change = fb[-1] - fb[0]
-    if change <= 0.1:
-        raise ExtractionError(f"FB rose by only {change:.4g} V after the release")
-    lag = area / change
+    lag = area / gap[0]
     if not 0 <= lag < 5e-6:
         raise ExtractionError(f"FB lag {lag:.4g} s is out of range")
     return lag

@@ -44,11 +44,12 @@ module negpump_model #(
     parameter real AMP_POLE2_HZ    = 10.0e6,
 
     // divider: J = J_ZERO_V + TAP_J VOUT, FB = J + TAP_FB (VOUT - J) behind a lag,
-    // with a share of every output step passed at once by the feed-forward capacitor
+    // with a share of every output step passed at once by the feed-forward capacitor;
+    // the soft start ramps the amplifier's reference SS from FB down to GND
     parameter real J_ZERO_V        = 1.1609,
     parameter real TAP_J           = 0.03257,
     parameter real TAP_FB          = 0.16667,
-    parameter real SOFT_START_S    = 2.91e-6,
+    parameter real SOFT_START_V_PER_S = 95.0e3,
     parameter real FB_LAG_S        = 0.2e-6,
     parameter real FB_LEAD_SHARE   = 0.3
 ) (
@@ -69,6 +70,7 @@ module negpump_model #(
     logic   go;
     real    j;
     real    fb;
+    real    ss;
     real    vout_before;
     real    error;
     real    integral;
@@ -84,8 +86,9 @@ module negpump_model #(
         go          = 1'b0;
         clock_seen  = 1'b0;
         last_edge_s = 0.0;
-        j           = 0.0;
-        fb          = 0.0;
+        j           = J_ZERO_V;
+        fb          = J_ZERO_V * (1.0 - TAP_FB);
+        ss          = fb;
         vout_before = 0.0;
         integral    = 0.0;
         drive       = 0.0;
@@ -161,17 +164,18 @@ module negpump_model #(
         run = en && clock_seen && (now_s - last_edge_s < CLOCK_LOSS_S);
 
         // divider and soft start
-        if (run)
-            j = j + (J_ZERO_V + TAP_J * vout - j) * settle(1.0 / SOFT_START_S);
-        else
-            j = 0.0;
+        j = J_ZERO_V + TAP_J * vout;
         fb = fb + (j + TAP_FB * (vout - j) - fb) * settle(1.0 / FB_LAG_S)
              + FB_LEAD_SHARE * (vout - vout_before);
         vout_before = vout;
+        if (run)
+            ss = ss > SOFT_START_V_PER_S * STEP_S ? ss - SOFT_START_V_PER_S * STEP_S : 0.0;
+        else
+            ss = fb;
 
         // amplifier: gain, pole, zero and second pole about its offset, with the
         // integrator held inside the output range so that it never winds up
-        error = AMP_OFFSET_V - fb;
+        error = AMP_OFFSET_V + ss - fb;
         ratio = AMP_POLE_HZ / AMP_ZERO_HZ;
         low   = (vdd - AMP_LOW_DROP_V) - (vdd - AMP_REF_DROP_V);
         high  = (vdd - AMP_HIGH_DROP_V) - (vdd - AMP_REF_DROP_V);

@@ -20,8 +20,8 @@ xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 
 * regulation
 xpass VDD vpump pg run runb VREF GND passdev
-xamp GND fb pg VDD GND erroramp
-xdiv VREF j fb VSENSE runb GND divider
+xamp ss fb pg VDD GND erroramp
+xdiv VREF fb ss VSENSE run runb GND divider
 xpd VOUT hold go vpump run runb VDD GND pulldown
 
 * output capacitor, 56 x 1.8 pF, bottom plate on GND

@@ -112,3 +112,10 @@ def test_short_run_fails(tmp_path):
     data = {key: value[:15000] for key, value in loop_waves(200e3, 400e3).items()}
     result = run_script(tmp_path, data)
     assert result.returncode == 1
+
+
+def test_recrossing_of_unit_gain_fails():
+    tones = np.array(loop_margin.TONES_HZ)
+    recross = np.array([4.0, 2.0, 0.8, 1.3, 0.5, 0.1]) * np.exp(-1j * np.pi / 2)
+    with pytest.raises(loop_margin.LoopError, match="again"):
+        loop_margin.margin(tones, recross)

@@ -112,8 +112,9 @@ def divider_bench(vref=1.2, units_top=1, units_mid=5, units_bottom=25):
         step = (vref - vout) / total
         bench[f"j_{tag}"] = vref - units_top * step
         bench[f"fb_{tag}"] = vref - (units_top + units_mid) * step
-    bench["j_final"] = bench["j_a"]
-    bench["soft_start_tau"] = 3e-6
+    bench["ss_start"] = vref - (units_top + units_mid) * vref / total
+    bench["ss_end"] = 0.0
+    bench["soft_start_rate"] = 0.1e6
     return bench
 
 
@@ -124,6 +125,43 @@ def test_divider_known_answer():
     assert divide["j_zero"] == pytest.approx(1.2 * 30 / 31, rel=1e-9)
     assert extract.regulated_vout(divide, 0.0) == pytest.approx(-5.0, rel=1e-9)
     assert extract.regulated_vout(divide, 0.01) == pytest.approx(-5.0 + 0.01 * 31 / 6, rel=1e-9)
+
+
+def test_divider_rejects_ramp_that_misses_gnd():
+    bench = divider_bench()
+    bench["ss_end"] = 0.02
+    with pytest.raises(ExtractionError):
+        extract.divider(bench)
+    bench = divider_bench()
+    bench["soft_start_rate"] = float("nan")
+    with pytest.raises(ExtractionError):
+        extract.divider(bench)
+
+
+def step_record(lag, step_v, tap_fb=1 / 6, lead=0.3, end=40e-6):
+    """J and VOUT stepped at 20 us; FB jumps by the lead share and relaxes with LAG."""
+    time = np.linspace(0, end, 8001)
+    vout = np.where(time < 20e-6, -5.0, -5.0 + step_v)
+    j = 1.2 * 30 / 31 + vout / 31
+    settled = (1 - tap_fb) * j + tap_fb * vout
+    before = (1 - tap_fb) * j[0] + tap_fb * vout[0]
+    jump = before + lead * step_v
+    fb = np.where(time < 20e-6, before,
+                  settled + (jump - settled) * np.exp(-(time - 20e-6) / lag))
+    return np.column_stack([time, j, fb, vout])
+
+
+def test_feedback_lag_known_answer_both_signs():
+    assert extract.feedback_lag(step_record(0.5e-6, -1.0), 1 / 6) == pytest.approx(0.5e-6, rel=0.02)
+    assert extract.feedback_lag(step_record(0.5e-6, +1.0), 1 / 6) == pytest.approx(0.5e-6, rel=0.02)
+    assert extract.feedback_lag(step_record(1.0e-6, -1.0), 1 / 6) == pytest.approx(1.0e-6, rel=0.02)
+
+
+def test_feedback_lag_rejects_short_and_unsettled_records():
+    with pytest.raises(ExtractionError):
+        extract.feedback_lag(step_record(0.5e-6, -1.0, end=19e-6), 1 / 6)
+    with pytest.raises(ExtractionError):
+        extract.feedback_lag(step_record(4e-6, -1.0, end=22e-6), 1 / 6)
 
 
 def test_divider_rejects_swapped_taps():

@@ -123,3 +123,64 @@ def test_listing_without_diodes_fails(tmp_path):
     write_raw(tmp_path / "stress.raw", waves())
     with pytest.raises(stress.StressError):
         stress.stress(mosfets, diodes, stress.read_raw(tmp_path / "stress.raw"))
+
+
+TWO_WELLS = """\t* two wells
+
+  100 : m.xdut.xs.xma.msky130_fd_pr__nfet_g5v0d10v5 da ga sa pwa xdut.xs.xma:nhv_model l= 5.0e-01 w= 2.0e+00
+  101 : m.xdut.xs.xmb.msky130_fd_pr__nfet_g5v0d10v5 db gb sb pwb xdut.xs.xmb:nhv_model l= 5.0e-01 w= 2.0e+00
+  102 : d.xdut.xs.xda.dsky130_fd_pr__model__parasitic__diode_pw2dn pwa 0 diodeint area= 1.0e+02
+  103 : d.xdut.xs.xdb.dsky130_fd_pr__model__parasitic__diode_pw2dn pwb 0 diodeint area= 1.0e+02
+  104 : .end
+"""
+
+
+def two_well_waves(drain, well, forward):
+    """Device a or b takes the worst drain_v, dnw_v and forward_v as named."""
+    time = np.linspace(0, 1e-6, 11)
+    flat = lambda value: np.full(11, value)
+    level = {"a": {}, "b": {}}
+    for tag in "ab":
+        level[tag] = {"d": -3.0, "g": -3.0, "s": -3.0, "pw": -3.0}
+    level[drain]["d"] += 4.0 if drain == "a" else 3.0
+    level["a" if drain == "b" else "b"]["d"] += 2.0
+    level[well]["pw"] = -6.0 if well == "a" else -5.5
+    other = "a" if well == "b" else "b"
+    level[other]["pw"] = -4.5
+    # forward: the named well above its source, the other well below every node
+    level[forward]["s"] = level[forward]["pw"] - (0.4 if forward == "a" else 0.3)
+    data = {"time": time}
+    for tag in "ab":
+        for key, name in (("d", "d"), ("g", "g"), ("s", "s"), ("pw", "pw")):
+            data[f"v({name}{tag})"] = flat(level[tag][key])
+    return data
+
+
+def two_well_run(tmp_path, data, swapped):
+    lines = TWO_WELLS.splitlines()
+    if swapped:
+        lines = lines[:2] + [lines[3], lines[2], lines[5], lines[4]] + lines[6:]
+    write_raw(tmp_path / "stress.raw", data)
+    mosfets, diodes = stress.parse_listing("\n".join(lines))
+    return stress.stress(mosfets, diodes, stress.read_raw(tmp_path / "stress.raw"))
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("winner", ["a", "b"])
+def test_drain_dnw_forward_worst_in_both_orders(tmp_path, swapped, winner):
+    loser = "b" if winner == "a" else "a"
+    worst = two_well_run(tmp_path, two_well_waves(winner, winner, winner), swapped)
+    assert worst["drain_v"][1].endswith(f"xm{winner}.msky130_fd_pr__nfet_g5v0d10v5")
+    assert worst["dnw_v"][1].startswith(f"d.xdut.xs.xd{winner}")
+    assert worst["forward_v"][1].endswith(f"xm{winner}.msky130_fd_pr__nfet_g5v0d10v5")
+    assert worst["forward_v"][0] == pytest.approx(0.4 if winner == "a" else 0.3)
+    worst = two_well_run(tmp_path, two_well_waves(loser, loser, loser), swapped)
+    assert worst["drain_v"][1].endswith(f"xm{loser}.msky130_fd_pr__nfet_g5v0d10v5")
+
+
+def test_isolated_nmos_without_diode_fails(tmp_path):
+    lines = [l for l in TWO_WELLS.splitlines() if "xdb" not in l]
+    write_raw(tmp_path / "stress.raw", two_well_waves("a", "a", "a"))
+    mosfets, diodes = stress.parse_listing("\n".join(lines))
+    with pytest.raises(stress.StressError, match="no pw2dn diode"):
+        stress.stress(mosfets, diodes, stress.read_raw(tmp_path / "stress.raw"))

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 C {ipin.sym} -200 -1000 0 0 {name=p_vref lab=VREF}
-C {iopin.sym} -200 -960 0 0 {name=p_j lab=J}
-C {opin.sym} -200 -920 0 0 {name=p_fb lab=FB}
+C {opin.sym} -200 -960 0 0 {name=p_fb lab=FB}
+C {opin.sym} -200 -920 0 0 {name=p_ss lab=SS}
 C {iopin.sym} -200 -880 0 0 {name=p_vout lab=VOUT}
-C {ipin.sym} -200 -840 0 0 {name=p_clr lab=CLR}
-C {iopin.sym} -200 -800 0 0 {name=p_gnd lab=GND}
+C {ipin.sym} -200 -840 0 0 {name=p_run lab=RUN}
+C {ipin.sym} -200 -800 0 0 {name=p_runb lab=RUNB}
+C {iopin.sym} -200 -760 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
 W=1
 L=307
@@ -292,18 +293,18 @@ mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l91 sig_type=std_logic lab=c24}
 C {lab_pin.sym} 200 30 0 1 {name=l92 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 180 0 0 0 {name=l93 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l94 sig_type=std_logic lab=J}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l94 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 520 30 0 1 {name=l95 sig_type=std_logic lab=GND}
-T {16 x 30x30: 29 pF, 2.4 to 2.8 us at J} 460 45 0 0 0.2 0.2 {}
+T {36x36: 2.6 pF ramp capacitor} 460 45 0 0 0.2 0.2 {}
 C {capa.sym} 840 0 0 0 {name=cw1
 m=1
-value=0.6p
+value=0.05p
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 840 -30 0 1 {name=l96 sig_type=std_logic lab=J}
+C {lab_pin.sym} 840 -30 0 1 {name=l96 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 840 30 0 1 {name=l97 sig_type=std_logic lab=GND}
-T {wire load on J, 2 % of C1, whose bottom plate is on GND} 780 45 0 0 0.2 0.2 {}
+T {wire load on SS, 2 % of C1, whose bottom plate is on GND} 780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M1
 L=0.5
 W=1
@@ -318,11 +319,86 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -30 0 1 {name=l98 sig_type=std_logic lab=J}
-C {lab_pin.sym} 1140 0 0 0 {name=l99 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 1180 30 0 1 {name=l100 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1180 -30 0 1 {name=l98 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 1140 0 0 0 {name=l99 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 1180 30 0 1 {name=l100 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1180 0 0 1 {name=l101 sig_type=std_logic lab=GND}
-T {1/0.5: J at GND while RUN is low} 1100 45 0 0 0.2 0.2 {}
+T {1/0.5: SS follows FB while RUN is low, so the ramp starts where the output is} 1100 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 200 0 0 {name=M2
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l104 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 180 200 0 0 {name=l105 sig_type=std_logic lab=nramp}
+C {lab_pin.sym} 220 230 0 1 {name=l106 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 200 0 1 {name=l107 sig_type=std_logic lab=GND}
+T {1/8: ramp sink, then holds SS at GND through its triode} 140 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 200 0 0 {name=M3
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 170 0 1 {name=l108 sig_type=std_logic lab=nramp}
+C {lab_pin.sym} 500 200 0 0 {name=l109 sig_type=std_logic lab=nramp}
+C {lab_pin.sym} 540 230 0 1 {name=l110 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 540 200 0 1 {name=l111 sig_type=std_logic lab=GND}
+T {1/8: mirror diode, off with RUN} 460 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R32
+W=0.35
+L=1300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 840 170 0 1 {name=l112 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 840 230 0 1 {name=l113 sig_type=std_logic lab=rr1}
+C {lab_pin.sym} 820 200 0 0 {name=l114 sig_type=std_logic lab=GND}
+T {4 x 0.35/1300 from RUN: ramp about 0.5 V/us at VOUT at 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 200 0 0 {name=R33
+W=0.35
+L=1300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1160 170 0 1 {name=l115 sig_type=std_logic lab=rr1}
+C {lab_pin.sym} 1160 230 0 1 {name=l116 sig_type=std_logic lab=rr2}
+C {lab_pin.sym} 1140 200 0 0 {name=l117 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1480 200 0 0 {name=R34
+W=0.35
+L=1300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 170 0 1 {name=l118 sig_type=std_logic lab=rr2}
+C {lab_pin.sym} 1480 230 0 1 {name=l119 sig_type=std_logic lab=rr3}
+C {lab_pin.sym} 1460 200 0 0 {name=l120 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=R35
+W=0.35
+L=1300
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 170 0 1 {name=l121 sig_type=std_logic lab=rr3}
+C {lab_pin.sym} 1800 230 0 1 {name=l122 sig_type=std_logic lab=nramp}
+C {lab_pin.sym} 1780 200 0 0 {name=l123 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 1 {name=l102 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1480 30 0 1 {name=l103 sig_type=std_logic lab=VOUT}

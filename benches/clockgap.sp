@@ -1,0 +1,61 @@
+negpump clock gap: clock stopped 0.9 us with EN high while regulating at 50 uA
+
+.include spice/pumpcore.spice
+.include spice/negpump.spice
+.include build/stress/saves.inc
+
+* supplies and reference through source impedances
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvccd vccd_src 0 {vccd}
+rvccd vccd_src vccd 10
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* 10 MHz clock held low from 17.0 to 17.9 us, shorter than the clock-loss timer
+vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
+sclk clk_src clk_gate stop 0 clkstop
+vstop stop 0 pwl(0 1 17u 1 17.001u 0 17.9u 0 17.901u 1)
+.model clkstop sw vt=0.5 vh=0.1 ron=1 roff=1e9
+rclk clk_gate clk 50
+rclkoff clk 0 100k
+ven en_src 0 pwl(0 0 1u 0 1.001u {vccd})
+ren en_src en 50
+
+xdut vdd vccd 0 clk en vref vout negpump
+
+* rail
+crail vout 0 200p
+iload 0 vout {iload}
+
+.save v(vout)
+
+.control
+set num_threads=1
+listing e > listing.txt
+tran 1n 26u
+rusage time
+write stress.raw
+
+let vfirst = 1
+let vsecond = -1
+let vhigh = 1
+let vlow = -1
+meas tran vfirst avg v(vout) from=15u to=16u
+meas tran vsecond avg v(vout) from=16u to=17u
+meas tran vhigh max v(vout) from=17u to=26u
+meas tran vlow min v(vout) from=17u to=26u
+let drift_mv = 1000 * abs(vsecond - vfirst)
+let gap_error_mv = 1000 * abs(vhigh + 5.0)
+if abs(vlow + 5.0) > abs(vhigh + 5.0)
+  let gap_error_mv = 1000 * abs(vlow + 5.0)
+end
+echo "drift_mv = $&drift_mv"
+
+* a rail still drifting before the gap has not settled, so nothing is judged
+if vsecond < 0 & vhigh < 0 & drift_mv < 15
+  echo "gap_error_mv = $&gap_error_mv"
+  echo "# clock gap: vout from $&vlow to $&vhigh V"
+end
+.endc
+.end

@@ -249,6 +249,9 @@ echo "lead_share = $&lead_share"
 
 * ramp rate at SS between 80 and 20 % of its start
 meas tran ss_start find v(ss3) at=0.99u
+meas tran ss_kicked find v(ss3) at=1.02u
+let soft_start_kick = ss_start - ss_kicked
+echo "soft_start_kick = $&soft_start_kick"
 meas tran ss_end find v(ss3) at=19u
 let level_hi = 0.8 * ss_start
 let level_lo = 0.2 * ss_start
@@ -261,7 +264,7 @@ echo "soft_start_rate = $&soft_start_rate"
 .endc
 """
     values = run_deck(setup, "divider", "negpump model: divider ratios, soft-start ramp and output step", body)
-    names = ["j_a", "fb_a", "j_b", "fb_b", "ss_start", "ss_end", "soft_start_rate", "lead_share"]
+    names = ["j_a", "fb_a", "j_b", "fb_b", "ss_start", "ss_end", "soft_start_rate", "soft_start_kick", "lead_share"]
     return dict(zip(names, require(values, names, "the divider bench"))), setup["dir"] / "divider_step.dat"
 
 

@@ -74,6 +74,7 @@ def characterise(setup):
         "TAP_J": divide["tap_j"],
         "TAP_FB": divide["tap_fb"],
         "SOFT_START_V_PER_S": divide["soft_start_rate"],
+        "SOFT_START_KICK_V": divide["soft_start_kick"],
         "FB_LAG_S": lag,
         "FB_LEAD_SHARE": divider_bench["lead_share"],
     }, vpump

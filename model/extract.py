@@ -150,8 +150,8 @@ def crossing(frequency, magnitude, level, start):
 def divider(bench, vout_a=-5.0, vout_b=-5.5):
     """J and FB as straight lines in VOUT: J = J0 + a VOUT and FB = J + b (VOUT - J).
 
-    The soft start is a ramp of SS, the amplifier's reference input, from FB's level
-    at the release down to GND at a constant rate.
+    The soft start is a ramp of SS, the amplifier's reference input, from a kick
+    below FB's level at the release down to GND at a constant rate.
     """
     span = vout_a - vout_b
     tap_j = (bench["j_a"] - bench["j_b"]) / span
@@ -166,7 +166,10 @@ def divider(bench, vout_a=-5.0, vout_b=-5.5):
         raise ExtractionError(f"the soft-start ramp starts at {bench['ss_start']:.4g} V")
     if not 1e3 < bench["soft_start_rate"] < 1e6:
         raise ExtractionError(f"soft-start rate {bench['soft_start_rate']:.4g} V/s is out of range")
-    return {"tap_j": tap_j, "j_zero": j_zero, "tap_fb": tap_fb, "soft_start_rate": bench["soft_start_rate"]}
+    if not 0 <= bench["soft_start_kick"] < 0.3:
+        raise ExtractionError(f"soft-start kick {bench['soft_start_kick']:.4g} V is out of range")
+    return {"tap_j": tap_j, "j_zero": j_zero, "tap_fb": tap_fb, "soft_start_rate": bench["soft_start_rate"],
+            "soft_start_kick": bench["soft_start_kick"]}
 
 
 def regulated_vout(divide, offset):

@@ -45,11 +45,12 @@ module negpump_model #(
 
     // divider: J = J_ZERO_V + TAP_J VOUT, FB = J + TAP_FB (VOUT - J) behind a lag,
     // with a share of every output step passed at once by the feed-forward capacitor;
-    // the soft start ramps the amplifier's reference SS from FB down to GND
+    // the soft start ramps the amplifier's reference SS from FB down to GND once GO is up
     parameter real J_ZERO_V        = 1.1609,
     parameter real TAP_J           = 0.03257,
     parameter real TAP_FB          = 0.16667,
     parameter real SOFT_START_V_PER_S = 95.0e3,
+    parameter real SOFT_START_KICK_V  = 0.11,
     parameter real FB_LAG_S        = 0.2e-6,
     parameter real FB_LEAD_SHARE   = 0.3
 ) (
@@ -168,10 +169,10 @@ module negpump_model #(
         fb = fb + (j + TAP_FB * (vout - j) - fb) * settle(1.0 / FB_LAG_S)
              + FB_LEAD_SHARE * (vout - vout_before);
         vout_before = vout;
-        if (run)
+        if (!run)
+            ss = fb - SOFT_START_KICK_V;
+        else if (go)
             ss = ss > SOFT_START_V_PER_S * STEP_S ? ss - SOFT_START_V_PER_S * STEP_S : 0.0;
-        else
-            ss = fb;
 
         // amplifier: gain, pole, zero and second pole about its offset, with the
         // integrator held inside the output range so that it never winds up

@@ -115,6 +115,7 @@ def divider_bench(vref=1.2, units_top=1, units_mid=5, units_bottom=25):
     bench["ss_start"] = vref - (units_top + units_mid) * vref / total
     bench["ss_end"] = 0.0
     bench["soft_start_rate"] = 0.1e6
+    bench["soft_start_kick"] = 0.08
     return bench
 
 

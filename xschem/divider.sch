@@ -8,7 +8,7 @@ C {ipin.sym} -200 -1000 0 0 {name=p_vref lab=VREF}
 C {opin.sym} -200 -960 0 0 {name=p_fb lab=FB}
 C {opin.sym} -200 -920 0 0 {name=p_ss lab=SS}
 C {iopin.sym} -200 -880 0 0 {name=p_vout lab=VOUT}
-C {ipin.sym} -200 -840 0 0 {name=p_run lab=RUN}
+C {ipin.sym} -200 -840 0 0 {name=p_go lab=GO}
 C {ipin.sym} -200 -800 0 0 {name=p_runb lab=RUNB}
 C {iopin.sym} -200 -760 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
@@ -324,6 +324,10 @@ C {lab_pin.sym} 1140 0 0 0 {name=l99 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 1180 30 0 1 {name=l100 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1180 0 0 1 {name=l101 sig_type=std_logic lab=GND}
 T {1/0.5: SS follows FB while RUN is low, so the ramp starts where the output is} 1100 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 400 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1480 370 0 1 {name=l124 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 1480 430 0 1 {name=l125 sig_type=std_logic lab=RUNB}
+T {7x7: RUNB's fall kicks SS about 80 mV below FB, so the amplifier turns the pass device on at once and VPUMP reaches the release level quickly} 1420 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 200 0 0 {name=M2
 L=8
 W=1
@@ -361,20 +365,20 @@ C {lab_pin.sym} 540 170 0 1 {name=l108 sig_type=std_logic lab=nramp}
 C {lab_pin.sym} 500 200 0 0 {name=l109 sig_type=std_logic lab=nramp}
 C {lab_pin.sym} 540 230 0 1 {name=l110 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 200 0 1 {name=l111 sig_type=std_logic lab=GND}
-T {1/8: mirror diode, off with RUN} 460 245 0 0 0.2 0.2 {}
+T {1/8: mirror diode, off until GO} 460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R32
 W=0.35
-L=1300
+L=1130
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 170 0 1 {name=l112 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 840 170 0 1 {name=l112 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 840 230 0 1 {name=l113 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 820 200 0 0 {name=l114 sig_type=std_logic lab=GND}
-T {4 x 0.35/1300 from RUN: ramp about 0.5 V/us at VOUT at 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
+T {4 x 0.35/1130 from GO: the ramp starts once the pump is released and runs about 0.55 V/us at VOUT at 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 200 0 0 {name=R33
 W=0.35
-L=1300
+L=1130
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -383,7 +387,7 @@ C {lab_pin.sym} 1160 230 0 1 {name=l116 sig_type=std_logic lab=rr2}
 C {lab_pin.sym} 1140 200 0 0 {name=l117 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 1480 200 0 0 {name=R34
 W=0.35
-L=1300
+L=1130
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -392,7 +396,7 @@ C {lab_pin.sym} 1480 230 0 1 {name=l119 sig_type=std_logic lab=rr3}
 C {lab_pin.sym} 1460 200 0 0 {name=l120 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=R35
 W=0.35
-L=1300
+L=1130
 model=res_high_po
 spiceprefix=X
 mult=1}

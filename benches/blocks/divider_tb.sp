@@ -30,6 +30,8 @@ let fb_final = -1
 let idiv = 1
 let irun = 1
 meas tran ss_start find v(ss) at=0.99u
+let ss_kicked = -1
+meas tran ss_kicked find v(ss) at=1.02u
 meas tran ss_end find v(ss) at=24u
 meas tran fb_final avg v(fb) from=33u to=35u
 meas tran idiv avg i(vout) from=33u to=35u
@@ -49,7 +51,9 @@ if t_lo > t_hi & t_hi > 1u & ss_start > 0.5
   let fb_error_mv = abs(1e3 * fb_final)
   let divider_ua = 1e6 * idiv
   let ramp_bias_ua = -1e6 * irun
+  let kick_mv = 1e3 * (ss_start - ss_kicked)
   echo "ss_start_v = $&ss_start"
+  echo "kick_mv = $&kick_mv"
   echo "ramp_v_per_us = $&ramp_v_per_us"
   echo "ramp_us = $&ramp_us"
   echo "ss_end_mv = $&ss_end_mv"

@@ -45,7 +45,7 @@ module negpump_model #(
 
     // divider: J = J_ZERO_V + TAP_J VOUT, FB = J + TAP_FB (VOUT - J) behind a lag,
     // with a share of every output step passed at once by the feed-forward capacitor;
-    // the soft start ramps the amplifier's reference SS from FB down to GND once GO is up
+    // the soft start ramps the amplifier's reference SS from just below FB down to GND
     parameter real J_ZERO_V        = 1.1609,
     parameter real TAP_J           = 0.03257,
     parameter real TAP_FB          = 0.16667,
@@ -171,7 +171,7 @@ module negpump_model #(
         vout_before = vout;
         if (!run)
             ss = fb - SOFT_START_KICK_V;
-        else if (go)
+        else
             ss = ss > SOFT_START_V_PER_S * STEP_S ? ss - SOFT_START_V_PER_S * STEP_S : 0.0;
 
         // amplifier: gain, pole, zero and second pole about its offset, with the

@@ -21,7 +21,7 @@ xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 * regulation
 xpass VDD vpump pg run runb VREF GND passdev
 xamp ss fb pg VDD GND erroramp
-xdiv VREF fb ss VSENSE go runb GND divider
+xdiv VREF fb ss VSENSE run runb GND divider
 xpd VOUT hold go vpump run runb VDD GND pulldown
 
 * output capacitor, 56 x 1.8 pF, bottom plate on GND

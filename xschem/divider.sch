@@ -8,7 +8,7 @@ C {ipin.sym} -200 -1000 0 0 {name=p_vref lab=VREF}
 C {opin.sym} -200 -960 0 0 {name=p_fb lab=FB}
 C {opin.sym} -200 -920 0 0 {name=p_ss lab=SS}
 C {iopin.sym} -200 -880 0 0 {name=p_vout lab=VOUT}
-C {ipin.sym} -200 -840 0 0 {name=p_go lab=GO}
+C {ipin.sym} -200 -840 0 0 {name=p_run lab=RUN}
 C {ipin.sym} -200 -800 0 0 {name=p_runb lab=RUNB}
 C {iopin.sym} -200 -760 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
@@ -365,17 +365,17 @@ C {lab_pin.sym} 540 170 0 1 {name=l108 sig_type=std_logic lab=nramp}
 C {lab_pin.sym} 500 200 0 0 {name=l109 sig_type=std_logic lab=nramp}
 C {lab_pin.sym} 540 230 0 1 {name=l110 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 200 0 1 {name=l111 sig_type=std_logic lab=GND}
-T {1/8: mirror diode, off until GO} 460 245 0 0 0.2 0.2 {}
+T {1/8: mirror diode, off with RUN} 460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R32
 W=0.35
 L=1130
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 840 170 0 1 {name=l112 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 840 170 0 1 {name=l112 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 840 230 0 1 {name=l113 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 820 200 0 0 {name=l114 sig_type=std_logic lab=GND}
-T {4 x 0.35/1130 from GO: the ramp starts once the pump is released and runs about 0.55 V/us at VOUT at 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
+T {4 x 0.35/1130 from RUN: about 0.55 V/us at VOUT at 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 200 0 0 {name=R33
 W=0.35
 L=1130

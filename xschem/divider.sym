@@ -23,9 +23,9 @@ T {SS} 55 -26 0 1 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VOUT dir=inout}
 L 4 60 0 80 0 {}
 T {VOUT} 55 -6 0 1 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=GO dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=RUN dir=in}
 L 4 -80 20 -60 20 {}
-T {GO} -55 14 0 0 0.2 0.2 {}
+T {RUN} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=RUNB dir=in}
 L 4 -80 40 -60 40 {}
 T {RUNB} -55 34 0 0 0.2 0.2 {}

@@ -20,14 +20,16 @@ lservo servo inm 1e12
 cservo inm ac_in 1
 vac ac_in 0 dc 0 ac 1
 
-* limits of the output, and a step out of the low limit
+* limits of the output, and steps from one limit to the other into a pass device
+* whose drain is held below the vpump clamp
 vddb vddb 0 {vdd}
 vddc vddc 0 {vdd}
-vstep step 0 dc 0.1 pwl(0 0.1 2u 0.1 2.01u -0.1)
+vstep step 0 dc 0.3 pwl(0 0.3 2u 0.3 2.01u -0.3 7u -0.3 7.01u 0.3)
 x3 0 step outlow vddb 0 erroramp
+x5 vddb vheld outlow run runb vref 0 passdev
+vheld vheld 0 1.9
 vneg neg 0 -0.1
 x4 0 neg outhigh vddc 0 erroramp
-clow outlow 0 1p
 chigh outhigh 0 1p
 
 .control
@@ -65,7 +67,7 @@ echo "phase_150k_deg = $&phase_150k"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_ugf_deg = $&phase_ugf"
 
-tran 5n 6u
+tran 5n 12u
 meas tran low_level avg v(outlow) from=1.5u to=2u
 meas tran high_level avg v(outlow) from=5.5u to=6u
 let level_90 = low_level + 0.9 * (high_level - low_level)
@@ -74,6 +76,27 @@ meas tran recovery when v(outlow)=$&level_90 rise=1
 if recovery > 2u
   let recovery_us = 1e6 * (recovery - 2.01u)
   echo "recovery_us = $&recovery_us"
+end
+
+* slew between 20 and 80 % of the swing, up after 2 us and down after 7 us
+let swing = high_level - low_level
+let level_20 = low_level + 0.2 * swing
+let level_80 = low_level + 0.8 * swing
+let up_20 = -1
+let up_80 = -1
+let down_80 = -1
+let down_20 = -1
+meas tran up_20 when v(outlow)=$&level_20 rise=1 from=2u to=7u
+meas tran up_80 when v(outlow)=$&level_80 rise=1 from=2u to=7u
+meas tran down_80 when v(outlow)=$&level_80 fall=1 from=7u to=12u
+meas tran down_20 when v(outlow)=$&level_20 fall=1 from=7u to=12u
+if up_80 > up_20 & up_20 > 2u
+  let slew_up_v_us = 0.6 * swing / (1e6 * (up_80 - up_20))
+  echo "slew_up_v_us = $&slew_up_v_us"
+end
+if down_20 > down_80 & down_80 > 7u
+  let slew_down_v_us = 0.6 * swing / (1e6 * (down_20 - down_80))
+  echo "slew_down_v_us = $&slew_down_v_us"
 end
 .endc
 .end

@@ -5,10 +5,12 @@
 .include build/netlist/divider.spice
 .temp 27
 .param vdd=3.3 vref=1.2 ro=5.5k
+.param line_step = {vdd > 3.45 ? -0.3 : 0.3}
 
 * supplies, reference and run through source impedances
 vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
+vline vdd_line vdd_src dc 0 pwl(0 0 20u 0 21u {line_step} 30u {line_step} 31u 0)
+rvdd vdd_line vdd 1
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 vrun run_src 0 {vdd}
@@ -17,7 +19,8 @@ vrunb runb_src 0 0
 rrunb runb_src runb 1k
 
 xpass vdd vpump pg run runb vref 0 passdev
-xamp 0 fbamp pg vdd 0 erroramp
+vamp vdd vdd_amp 0
+xamp 0 fbamp pg vdd_amp 0 erroramp
 xdiv vref j fbdiv vout runb 0 divider
 
 * pump stand-in: vout = -3 vpump + ro iout, drawing 3 iout and 110 uA of overhead from vpump
@@ -35,7 +38,7 @@ iinj 0 fbdiv dc 0 ac 0
 
 .nodeset v(vout)=-5 v(vpump)=1.7 v(fbdiv)=0 v(fbamp)=0 v(j)=0.97
 
-.save v(vout) v(vpump) v(pg) v(fbdiv) v(fbamp) i(vinj)
+.save v(vout) v(vpump) v(pg) v(vdd) v(fbdiv) v(fbamp) i(vinj) i(vamp)
 
 .control
 set num_threads=1
@@ -51,11 +54,13 @@ while k < 2
   let vout_v = v(vout)
   let vpump_v = v(vpump)
   let pg_v = v(pg)
+  let amp_supply_ua = 1e6 * i(vamp)
   let load_ua = 1e6 * load
   echo "iload_ua = $&load_ua"
   echo "vout_v = $&vout_v"
   echo "vpump_v = $&vpump_v"
   echo "pg_v = $&pg_v"
+  echo "amp_supply_ua = $&amp_supply_ua"
 
   alter vinj acmag = 1
   alter iinj acmag = 0
@@ -92,7 +97,7 @@ end
 echo "worst_phase_margin_deg = $&worst_margin"
 
 alter iload dc = 0
-tran 2n 12u
+tran 2n 40u
 let before = 1
 let peak = 1
 meas tran before avg v(vout) from = 1.5u to = 2u
@@ -114,6 +119,19 @@ end
 if before < 0 & peak < 0
   echo "undershoot_mv = $&undershoot_mv"
   echo "recovery_us = $&recovery_us"
+end
+
+* vdd stepped by 0.3 V at 20 us and back at 30 us, still at 50 uA
+let line_peak = -1
+let line_base = -1
+let line_vdd = -1
+meas tran line_base find v(vdd) at = 19u
+meas tran line_vdd find v(vdd) at = 25u
+let error = abs(v(vout) + 5.0)
+meas tran line_peak max error from = 20u to = 40u
+if line_peak > 0 & abs(abs(line_vdd - line_base) - 0.3) < 0.01
+  let line_error_mv = 1000 * line_peak
+  echo "line_error_mv = $&line_error_mv"
 end
 .endc
 .end

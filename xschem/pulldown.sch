@@ -10,6 +10,7 @@ C {opin.sym} -200 -920 0 0 {name=p_go lab=GO}
 C {ipin.sym} -200 -880 0 0 {name=p_vpump lab=VPUMP}
 C {ipin.sym} -200 -840 0 0 {name=p_run lab=RUN}
 C {ipin.sym} -200 -800 0 0 {name=p_runb lab=RUNB}
+C {ipin.sym} -200 -680 0 0 {name=p_vref lab=VREF}
 C {iopin.sym} -200 -760 0 0 {name=p_vdd lab=VDD}
 C {iopin.sym} -200 -720 0 0 {name=p_gnd lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1000 0 0 {name=M1
@@ -288,153 +289,216 @@ mult=1}
 C {lab_pin.sym} 2120 -370 0 1 {name=l70 sig_type=std_logic lab=r11}
 C {lab_pin.sym} 2120 -310 0 1 {name=l71 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 2100 -340 0 0 {name=l72 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 2600 -340 0 0 {name=R13
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -340 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -370 0 1 {name=l73 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2600 -310 0 1 {name=l74 sig_type=std_logic lab=VOUT}
+T {24/24: 1.03 pF at low MIM, HOLD rides VOUT against coupled kicks} 2540 -295 0 0 0.2 0.2 {}
+C {capa.sym} 200 -120 0 0 {name=cw1
+m=1
+value=23f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 200 -150 0 1 {name=l75 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 200 -90 0 1 {name=l76 sig_type=std_logic lab=GND}
+T {bottom plate: 2 % of C1} 140 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 -120 0 0 {name=M8
+L=0.5
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -150 0 1 {name=l77 sig_type=std_logic lab=VPUMP}
+C {lab_pin.sym} 660 -120 0 0 {name=l78 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 700 -90 0 1 {name=l79 sig_type=std_logic lab=dtop}
+C {lab_pin.sym} 700 -120 0 1 {name=l80 sig_type=std_logic lab=VPUMP}
+T {10/0.5: a few kohm at VPUMP 1.8 V against 1.8 Mohm; GO opens the divider and the tap falls to GND} 620 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 -120 0 0 {name=R13
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 -370 0 1 {name=l73 sig_type=std_logic lab=VPUMP}
-C {lab_pin.sym} 2600 -310 0 1 {name=l74 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 2580 -340 0 0 {name=l75 sig_type=std_logic lab=GND}
-T {7 + 9 x 200 kohm: tap at 0.56 VPUMP, so the pump starts with VPUMP near 1.8 V} 2540 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -120 0 0 {name=R14
+C {lab_pin.sym} 1160 -150 0 1 {name=l81 sig_type=std_logic lab=dtop}
+C {lab_pin.sym} 1160 -90 0 1 {name=l82 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1140 -120 0 0 {name=l83 sig_type=std_logic lab=GND}
+T {3 + 6 x 200 kohm: tap at 2/3 VPUMP, VREF at VPUMP 1.8 V} 1100 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 -120 0 0 {name=R14
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 -150 0 1 {name=l76 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 200 -90 0 1 {name=l77 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 180 -120 0 0 {name=l78 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 680 -120 0 0 {name=R15
+C {lab_pin.sym} 1640 -150 0 1 {name=l84 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1640 -90 0 1 {name=l85 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1620 -120 0 0 {name=l86 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2120 -120 0 0 {name=R15
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 680 -150 0 1 {name=l79 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 680 -90 0 1 {name=l80 sig_type=std_logic lab=v3}
-C {lab_pin.sym} 660 -120 0 0 {name=l81 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1160 -120 0 0 {name=R16
+C {lab_pin.sym} 2120 -150 0 1 {name=l87 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2120 -90 0 1 {name=l88 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2100 -120 0 0 {name=l89 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2600 -120 0 0 {name=R16
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1160 -150 0 1 {name=l82 sig_type=std_logic lab=v3}
-C {lab_pin.sym} 1160 -90 0 1 {name=l83 sig_type=std_logic lab=v4}
-C {lab_pin.sym} 1140 -120 0 0 {name=l84 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1640 -120 0 0 {name=R17
+C {lab_pin.sym} 2600 -150 0 1 {name=l90 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2600 -90 0 1 {name=l91 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 2580 -120 0 0 {name=l92 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R17
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1640 -150 0 1 {name=l85 sig_type=std_logic lab=v4}
-C {lab_pin.sym} 1640 -90 0 1 {name=l86 sig_type=std_logic lab=v5}
-C {lab_pin.sym} 1620 -120 0 0 {name=l87 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 2120 -120 0 0 {name=R18
+C {lab_pin.sym} 200 70 0 1 {name=l93 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 200 130 0 1 {name=l94 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 180 100 0 0 {name=l95 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 680 100 0 0 {name=R18
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2120 -150 0 1 {name=l88 sig_type=std_logic lab=v5}
-C {lab_pin.sym} 2120 -90 0 1 {name=l89 sig_type=std_logic lab=v6}
-C {lab_pin.sym} 2100 -120 0 0 {name=l90 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 2600 -120 0 0 {name=R19
+C {lab_pin.sym} 680 70 0 1 {name=l96 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 680 130 0 1 {name=l97 sig_type=std_logic lab=d6}
+C {lab_pin.sym} 660 100 0 0 {name=l98 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1160 100 0 0 {name=R19
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2600 -150 0 1 {name=l91 sig_type=std_logic lab=v6}
-C {lab_pin.sym} 2600 -90 0 1 {name=l92 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 2580 -120 0 0 {name=l93 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R20
+C {lab_pin.sym} 1160 70 0 1 {name=l99 sig_type=std_logic lab=d6}
+C {lab_pin.sym} 1160 130 0 1 {name=l100 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 1140 100 0 0 {name=l101 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1640 100 0 0 {name=R20
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 70 0 1 {name=l94 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 200 130 0 1 {name=l95 sig_type=std_logic lab=v8}
-C {lab_pin.sym} 180 100 0 0 {name=l96 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 680 100 0 0 {name=R21
+C {lab_pin.sym} 1640 70 0 1 {name=l102 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 1640 130 0 1 {name=l103 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 1620 100 0 0 {name=l104 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 2120 100 0 0 {name=R21
 W=0.35
 L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 680 70 0 1 {name=l97 sig_type=std_logic lab=v8}
-C {lab_pin.sym} 680 130 0 1 {name=l98 sig_type=std_logic lab=v9}
-C {lab_pin.sym} 660 100 0 0 {name=l99 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1160 100 0 0 {name=R22
-W=0.35
-L=200
-model=res_high_po
+C {lab_pin.sym} 2120 70 0 1 {name=l105 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 2120 130 0 1 {name=l106 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2100 100 0 0 {name=l107 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 100 0 0 {name=M16
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1160 70 0 1 {name=l100 sig_type=std_logic lab=v9}
-C {lab_pin.sym} 1160 130 0 1 {name=l101 sig_type=std_logic lab=v10}
-C {lab_pin.sym} 1140 100 0 0 {name=l102 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1640 100 0 0 {name=R23
-W=0.35
-L=200
-model=res_high_po
+}
+C {lab_pin.sym} 2620 70 0 1 {name=l108 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 2580 100 0 0 {name=l109 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2620 130 0 1 {name=l110 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 2620 100 0 1 {name=l111 sig_type=std_logic lab=GND}
+T {10/2 pair: weak inversion, so the tail keeps 0.2 V at ss, -40 C; VREF sees only a gate} 2540 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 320 0 0 {name=M17
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1640 70 0 1 {name=l103 sig_type=std_logic lab=v10}
-C {lab_pin.sym} 1640 130 0 1 {name=l104 sig_type=std_logic lab=v11}
-C {lab_pin.sym} 1620 100 0 0 {name=l105 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 2120 100 0 0 {name=R24
-W=0.35
-L=200
-model=res_high_po
+}
+C {lab_pin.sym} 220 290 0 1 {name=l112 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 180 320 0 0 {name=l113 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 220 350 0 1 {name=l114 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 220 320 0 1 {name=l115 sig_type=std_logic lab=GND}
+T {as M16} 140 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 320 0 0 {name=M18
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2120 70 0 1 {name=l106 sig_type=std_logic lab=v11}
-C {lab_pin.sym} 2120 130 0 1 {name=l107 sig_type=std_logic lab=v12}
-C {lab_pin.sym} 2100 100 0 0 {name=l108 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 2600 100 0 0 {name=R25
-W=0.35
-L=200
-model=res_high_po
+}
+C {lab_pin.sym} 700 350 0 1 {name=l116 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 660 320 0 0 {name=l117 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 700 290 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 320 0 1 {name=l119 sig_type=std_logic lab=VDD}
+T {2/4 mirror} 620 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 320 0 0 {name=M19
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2600 70 0 1 {name=l109 sig_type=std_logic lab=v12}
-C {lab_pin.sym} 2600 130 0 1 {name=l110 sig_type=std_logic lab=v13}
-C {lab_pin.sym} 2580 100 0 0 {name=l111 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=R26
-W=0.35
-L=200
-model=res_high_po
+}
+C {lab_pin.sym} 1180 350 0 1 {name=l120 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 1140 320 0 0 {name=l121 sig_type=std_logic lab=mg}
+C {lab_pin.sym} 1180 290 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 320 0 1 {name=l123 sig_type=std_logic lab=VDD}
+T {as M18: lo falls once the tap passes VREF} 1100 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 320 0 0 {name=M20
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 200 290 0 1 {name=l112 sig_type=std_logic lab=v13}
-C {lab_pin.sym} 200 350 0 1 {name=l113 sig_type=std_logic lab=v14}
-C {lab_pin.sym} 180 320 0 0 {name=l114 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 680 320 0 0 {name=R27
-W=0.35
-L=200
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 680 290 0 1 {name=l115 sig_type=std_logic lab=v14}
-C {lab_pin.sym} 680 350 0 1 {name=l116 sig_type=std_logic lab=v15}
-C {lab_pin.sym} 660 320 0 0 {name=l117 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_high_po.sym} 1160 320 0 0 {name=R28
-W=0.35
-L=200
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1160 290 0 1 {name=l118 sig_type=std_logic lab=v15}
-C {lab_pin.sym} 1160 350 0 1 {name=l119 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1140 320 0 0 {name=l120 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 320 0 0 {name=M8
-L=1
+}
+C {lab_pin.sym} 1660 290 0 1 {name=l124 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 1620 320 0 0 {name=l125 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1660 350 0 1 {name=l126 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1660 320 0 1 {name=l127 sig_type=std_logic lab=GND}
+T {2/4 tail: half of M21} 1580 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2120 320 0 0 {name=M21
+L=4
 W=4
 nf=1
 mult=1
@@ -447,13 +511,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 290 0 1 {name=l121 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 1620 320 0 0 {name=l122 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 1660 350 0 1 {name=l123 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1660 320 0 1 {name=l124 sig_type=std_logic lab=GND}
-T {4/1: sinks 1 uA at 0.65 to 0.95 V, trip near 1.8 V at -40 C, 1.5 V at 125 C} 1580 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 320 0 0 {name=M9
-L=20
+C {lab_pin.sym} 2140 290 0 1 {name=l128 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2100 320 0 0 {name=l129 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2140 350 0 1 {name=l130 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2140 320 0 1 {name=l131 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 320 0 0 {name=M9
+L=1
 W=1
 nf=1
 mult=1
@@ -466,13 +529,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 2140 350 0 1 {name=l125 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 2100 320 0 0 {name=l126 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 2140 290 0 1 {name=l127 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 2140 320 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {2 x 1/20: 0.6 to 2.9 uA into lo; M9 gated by GO, so the detector draws nothing once the pump runs} 2060 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 320 0 0 {name=M10
-L=20
+C {lab_pin.sym} 2620 350 0 1 {name=l132 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2580 320 0 0 {name=l133 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2620 290 0 1 {name=l134 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2620 320 0 1 {name=l135 sig_type=std_logic lab=VDD}
+T {1/1: GO cuts the bias, so the comparator draws nothing once the pump runs} 2540 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 540 0 0 {name=M10
+L=1
 W=1
 nf=1
 mult=1
@@ -485,11 +548,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 350 0 1 {name=l129 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 2580 320 0 0 {name=l130 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 2620 290 0 1 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 320 0 1 {name=l132 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 540 0 0 {name=M11
+C {lab_pin.sym} 220 570 0 1 {name=l136 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 180 540 0 0 {name=l137 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 220 510 0 1 {name=l138 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 220 540 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 680 540 0 0 {name=M22
+T {1/1: RUN gates the bias} 140 585 0 0 0.2 0.2 {}
 L=0.5
 W=1
 nf=1
@@ -503,13 +567,13 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 510 0 1 {name=l133 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 180 540 0 0 {name=l134 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 220 570 0 1 {name=l135 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 220 540 0 1 {name=l136 sig_type=std_logic lab=GND}
-T {1/0.5 latch: VPUMP ripple cannot take HOLD back up} 140 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 540 0 0 {name=M12
-L=4
+C {lab_pin.sym} 700 510 0 1 {name=l140 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 660 540 0 0 {name=l141 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 700 570 0 1 {name=l142 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 700 540 0 1 {name=l143 sig_type=std_logic lab=GND}
+T {1/0.5: tail hard off once GO is up} 620 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 540 0 0 {name=M11
+L=0.5
 W=1
 nf=1
 mult=1
@@ -519,15 +583,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 700 570 0 1 {name=l137 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 660 540 0 0 {name=l138 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 700 510 0 1 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 700 540 0 1 {name=l140 sig_type=std_logic lab=VDD}
-T {1/4: lo high while RUN is low, at most 30 uA as VPUMP decays} 620 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 540 0 0 {name=M13
+C {lab_pin.sym} 1180 510 0 1 {name=l144 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 1140 540 0 0 {name=l145 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1180 570 0 1 {name=l146 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1180 540 0 1 {name=l147 sig_type=std_logic lab=GND}
+T {1/0.5 latch: GO stays up until RUN falls, whatever VPUMP does} 1100 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 540 0 0 {name=M12
 L=1
 W=1
 nf=1
@@ -541,12 +605,31 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 570 0 1 {name=l141 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 1140 540 0 0 {name=l142 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 1180 510 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 540 0 1 {name=l144 sig_type=std_logic lab=VDD}
-T {1/1: loses to M14 at disable} 1100 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 540 0 0 {name=M14
+C {lab_pin.sym} 1660 570 0 1 {name=l148 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 1620 540 0 0 {name=l149 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1660 510 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 540 0 1 {name=l151 sig_type=std_logic lab=VDD}
+T {1/1: lo high while RUN is low, resets the latch} 1580 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 540 0 0 {name=M13
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 570 0 1 {name=l152 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2100 540 0 0 {name=l153 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 2140 510 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 540 0 1 {name=l155 sig_type=std_logic lab=VDD}
+T {1/1: loses to M14 at disable} 2060 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 540 0 0 {name=M14
 L=0.5
 W=2
 nf=1
@@ -560,12 +643,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 510 0 1 {name=l145 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 1620 540 0 0 {name=l146 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 1660 570 0 1 {name=l147 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1660 540 0 1 {name=l148 sig_type=std_logic lab=GND}
-T {2/0.5: overrides the latch when RUN falls} 1580 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2120 540 0 0 {name=M15
+C {lab_pin.sym} 2620 510 0 1 {name=l156 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2580 540 0 0 {name=l157 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 2620 570 0 1 {name=l158 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2620 540 0 1 {name=l159 sig_type=std_logic lab=GND}
+T {2/0.5: overrides the latch when RUN falls} 2540 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 760 0 0 {name=M15
 L=0.5
 W=1
 nf=1
@@ -579,18 +662,96 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 2140 510 0 1 {name=l149 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 2100 540 0 0 {name=l150 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 2140 570 0 1 {name=l151 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 2140 540 0 1 {name=l152 sig_type=std_logic lab=GND}
-T {1/0.5: GO low until release} 2060 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2600 540 0 0 {name=D5
+C {lab_pin.sym} 220 730 0 1 {name=l160 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 180 760 0 0 {name=l161 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 220 790 0 1 {name=l162 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 760 0 1 {name=l163 sig_type=std_logic lab=GND}
+T {1/0.5: GO low until release} 140 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 680 760 0 0 {name=D5
 model=model__parasitic__diode_ps2dn
 area=1000
 perim=130
 spiceprefix=X
 }
-C {lab_pin.sym} 2600 510 0 1 {name=l153 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 2600 570 0 1 {name=l154 sig_type=std_logic lab=GND}
-T {deep n-well on the substrate} 2540 585 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 730 0 1 {name=l164 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 680 790 0 1 {name=l165 sig_type=std_logic lab=GND}
+T {deep n-well on the substrate} 620 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 760 0 0 {name=M23
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 730 0 1 {name=l166 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1140 760 0 0 {name=l167 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1180 790 0 1 {name=l168 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1180 760 0 1 {name=l169 sig_type=std_logic lab=VOUT}
+T {8/0.5: empties C1 within tens of ns of GO, where R1 to R12 alone take 1.4 us} 1100 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1640 760 0 0 {name=D6
+model=model__parasitic__diode_pw2dn
+area=0.01
+perim=22
+spiceprefix=X
+}
+C {lab_pin.sym} 1640 730 0 1 {name=l170 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1640 790 0 1 {name=l171 sig_type=std_logic lab=VOUT}
+T {M23 p-well} 1580 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 760 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2120 730 0 1 {name=l172 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2120 790 0 1 {name=l173 sig_type=std_logic lab=GO}
+T {100 fF: GO lifts the gate of M23 by nearly VDD, and its fall pushes it below VOUT} 2060 805 0 0 0.2 0.2 {}
+C {capa.sym} 2600 760 0 0 {name=cw2
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2600 730 0 1 {name=l174 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2600 790 0 1 {name=l175 sig_type=std_logic lab=GND}
+T {bottom plate: 2 % of C2} 2540 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 980 0 0 {name=R22
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 950 0 1 {name=l176 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 200 1010 0 1 {name=l177 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 180 980 0 0 {name=l178 sig_type=std_logic lab=GND}
+T {2 x 200 kohm: the kick decays to VOUT in about 40 ns, well before HOLD rises at disable} 140 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 680 980 0 0 {name=R23
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 680 950 0 1 {name=l179 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 680 1010 0 1 {name=l180 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 660 980 0 0 {name=l181 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 980 0 0 {name=M24
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 1010 0 1 {name=l191 sig_type=std_logic lab=sw}
+C {lab_pin.sym} 2580 980 0 0 {name=l192 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2620 950 0 1 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 980 0 1 {name=l194 sig_type=std_logic lab=VDD}
+T {1/20 with a still gate, at VDD: 1 to 6 uA into M21; its channel charge never moves nb} 2540 1025 0 0 0.2 0.2 {}
 T {p-well diodes are drawn with area 0.01 um2. The kit scales their series resistance as 1/area, and at the true well area the rounding error of that resistance puts tens of uA on VOUT. Their capacitance is negligible beside the rail.} 140 -1160 0 0 0.2 0.2 {}

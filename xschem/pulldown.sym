@@ -29,6 +29,9 @@ T {RUN} -55 4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=RUNB dir=in}
 L 4 -80 30 -60 30 {}
 T {RUNB} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VREF dir=in}
+L 4 -80 50 -60 50 {}
+T {VREF} -55 44 0 0 0.2 0.2 {}
 B 5 77.5 47.5 82.5 52.5 {name=VDD dir=inout}
 L 4 60 50 80 50 {}
 T {VDD} 55 44 0 1 0.2 0.2 {}

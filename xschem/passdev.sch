@@ -26,7 +26,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -970 0 1 {name=l1 sig_type=std_logic lab=VPUMP}
-C {lab_pin.sym} 180 -1000 0 0 {name=l2 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 180 -1000 0 0 {name=l2 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 220 -1030 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -1000 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {60/0.5 nf=12: 0.3 V at 300 uA, ss_cold 2.5 V} 140 -955 0 0 0.2 0.2 {}
@@ -318,7 +318,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l91 sig_type=std_logic lab=rb3}
-C {lab_pin.sym} 200 30 0 1 {name=l92 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 200 30 0 1 {name=l92 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 180 0 0 0 {name=l93 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=M5
 L=4
@@ -334,8 +334,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 -30 0 1 {name=l94 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 500 0 0 0 {name=l95 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 540 -30 0 1 {name=l94 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 500 0 0 0 {name=l95 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 540 30 0 1 {name=l96 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 540 0 0 1 {name=l97 sig_type=std_logic lab=GND}
 T {2/4: bias diode} 460 45 0 0 0.2 0.2 {}
@@ -343,7 +343,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=M6
 L=4
 W=2
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -354,10 +354,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 860 -30 0 1 {name=l98 sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 820 0 0 0 {name=l99 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 820 0 0 0 {name=l99 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 860 30 0 1 {name=l100 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 0 0 1 {name=l101 sig_type=std_logic lab=GND}
-T {2/4 x4: 4 uA tail, 30 uA into PG at full tilt} 780 45 0 0 0.2 0.2 {}
+T {2/4, four of them with M19 to M21: 4 uA tail, 30 uA into PG at full tilt} 780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M7
 L=2
 W=4
@@ -430,7 +430,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 220 170 0 1 {name=l114 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 180 200 0 0 {name=l115 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 180 200 0 0 {name=l115 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 220 230 0 1 {name=l116 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 200 0 1 {name=l117 sig_type=std_logic lab=GND}
 T {2/4: 1 uA into the pmos diode} 140 245 0 0 0.2 0.2 {}
@@ -476,7 +476,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 200 0 0 {name=M10
 L=1
 W=2
 nf=1
-mult=10
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" 
@@ -490,4 +490,331 @@ C {lab_pin.sym} 1180 230 0 1 {name=l126 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1140 200 0 0 {name=l127 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1180 170 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 200 0 1 {name=l129 sig_type=std_logic lab=VDD}
-T {2/1 x10: 3 uA past the dead zone gives 30 uA} 1100 245 0 0 0.2 0.2 {}
+T {2/1, ten of them with M22 to M30: 3 uA past the dead zone gives 30 uA} 1100 245 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -720 0 0 {name=p_gap lab=GAP}
+C {opin.sym} -200 -680 0 0 {name=p_nbias lab=NBIAS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 400 0 0 {name=M19
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 370 0 1 {name=l130 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 180 400 0 0 {name=l131 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 220 430 0 1 {name=l132 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 220 400 0 1 {name=l133 sig_type=std_logic lab=GND}
+T {as M6} 140 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 400 0 0 {name=M20
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 370 0 1 {name=l134 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 500 400 0 0 {name=l135 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 540 430 0 1 {name=l136 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 540 400 0 1 {name=l137 sig_type=std_logic lab=GND}
+T {as M6} 460 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 400 0 0 {name=M21
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 370 0 1 {name=l138 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 820 400 0 0 {name=l139 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 860 430 0 1 {name=l140 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 860 400 0 1 {name=l141 sig_type=std_logic lab=GND}
+T {as M6} 780 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 600 0 0 {name=M22
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 630 0 1 {name=l142 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 180 600 0 0 {name=l143 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 220 570 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 600 0 1 {name=l145 sig_type=std_logic lab=VDD}
+T {as M10} 140 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 600 0 0 {name=M23
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 630 0 1 {name=l146 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 500 600 0 0 {name=l147 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 540 570 0 1 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 600 0 1 {name=l149 sig_type=std_logic lab=VDD}
+T {as M10} 460 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 600 0 0 {name=M24
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 630 0 1 {name=l150 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 600 0 0 {name=l151 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 860 570 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 600 0 1 {name=l153 sig_type=std_logic lab=VDD}
+T {as M10} 780 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 600 0 0 {name=M25
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 630 0 1 {name=l154 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1140 600 0 0 {name=l155 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1180 570 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 600 0 1 {name=l157 sig_type=std_logic lab=VDD}
+T {as M10} 1100 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 600 0 0 {name=M26
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 630 0 1 {name=l158 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1460 600 0 0 {name=l159 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1500 570 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 600 0 1 {name=l161 sig_type=std_logic lab=VDD}
+T {as M10} 1420 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=M27
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 630 0 1 {name=l162 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1780 600 0 0 {name=l163 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1820 570 0 1 {name=l164 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 600 0 1 {name=l165 sig_type=std_logic lab=VDD}
+T {as M10} 1740 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2120 600 0 0 {name=M28
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 630 0 1 {name=l166 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2100 600 0 0 {name=l167 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2140 570 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 600 0 1 {name=l169 sig_type=std_logic lab=VDD}
+T {as M10} 2060 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 600 0 0 {name=M29
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2460 630 0 1 {name=l170 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2420 600 0 0 {name=l171 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2460 570 0 1 {name=l172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2460 600 0 1 {name=l173 sig_type=std_logic lab=VDD}
+T {as M10} 2380 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2760 600 0 0 {name=M30
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 630 0 1 {name=l174 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2740 600 0 0 {name=l175 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2780 570 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 600 0 1 {name=l177 sig_type=std_logic lab=VDD}
+T {as M10} 2700 645 0 0 0.2 0.2 {}
+T {gap hold} 40 730 0 0 0.3 0.3 {}
+T {while GAP is high the pass gate is cut from PG and held at VDD: VPUMP keeps its charge, and the amplifier's Miller loop stays closed around PG instead of railing against a forced output} 40 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 820 0 0 {name=M14
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 790 0 1 {name=l178 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 180 820 0 0 {name=l179 sig_type=std_logic lab=gapb}
+C {lab_pin.sym} 220 850 0 1 {name=l180 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 820 0 1 {name=l181 sig_type=std_logic lab=GND}
+T {2/0.5: passes a low PG, 10k at ss_cold} 140 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 820 0 0 {name=M15
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 790 0 1 {name=l182 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 500 820 0 0 {name=l183 sig_type=std_logic lab=GAP}
+C {lab_pin.sym} 540 850 0 1 {name=l184 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 540 820 0 1 {name=l185 sig_type=std_logic lab=VDD}
+T {2/0.5: passes a high PG} 460 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 820 0 0 {name=M16
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 790 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 820 0 0 {name=l187 sig_type=std_logic lab=gapb}
+C {lab_pin.sym} 860 850 0 1 {name=l188 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 860 820 0 1 {name=l189 sig_type=std_logic lab=VDD}
+T {1/0.5: shuts the pass device within a few ns} 780 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 820 0 0 {name=M17
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 790 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 820 0 0 {name=l191 sig_type=std_logic lab=GAP}
+C {lab_pin.sym} 1180 850 0 1 {name=l192 sig_type=std_logic lab=gapb}
+C {lab_pin.sym} 1180 820 0 1 {name=l193 sig_type=std_logic lab=VDD}
+T {0.84/0.5: GAP inverter} 1100 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 820 0 0 {name=M18
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 790 0 1 {name=l194 sig_type=std_logic lab=gapb}
+C {lab_pin.sym} 1460 820 0 0 {name=l195 sig_type=std_logic lab=GAP}
+C {lab_pin.sym} 1500 850 0 1 {name=l196 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1500 820 0 1 {name=l197 sig_type=std_logic lab=GND}
+T {0.42/0.5: as the pfet} 1420 865 0 0 0.2 0.2 {}

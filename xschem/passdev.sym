@@ -26,9 +26,15 @@ T {RUN} -55 -16 0 0 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=RUNB dir=in}
 L 4 -80 10 -60 10 {}
 T {RUNB} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=GAP dir=in}
+L 4 -80 50 -60 50 {}
+T {GAP} -55 44 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VREF dir=in}
 L 4 -80 30 -60 30 {}
 T {VREF} -55 24 0 0 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=NBIAS dir=out}
+L 4 60 10 80 10 {}
+T {NBIAS} 55 4 0 1 0.2 0.2 {}
 B 5 77.5 47.5 82.5 52.5 {name=GND dir=inout}
 L 4 60 50 80 50 {}
 T {GND} 55 44 0 1 0.2 0.2 {}

@@ -2,6 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/lvlshift.spice
 .include build/netlist/clkgen.spice
+.include build/netlist/passdev.spice
 .temp 27
 .param vdd=3.3 vccd=1.8
 
@@ -26,7 +27,27 @@ xlsclk clkin clk clkb_ls vccd vdd 0 lvlshift
 xlsen enin en enb_ls vccd vdd 0 lvlshift
 
 * GO held high: the pump is released for the whole run
-xdut clk en vddc pa pb s1 s2 run runb vddc 0 clkgen
+xdut clk en vddc nbias pa pb s1 s2 run runb miss vddc 0 clkgen
+
+* bias from a pass device cell on a supply of its own, gated by RUN as in the pump
+vpg pg 0 {vdd}
+vref vref 0 1.2
+xbias vdd vpump pg run runb miss vref nbias 0 passdev
+cmiss miss 0 20f
+
+* second generator with EN high: clock stopped low for 0.9 us from 2.045 us,
+* back at 2.945 us, stopped low for good at 4.545 us
+bclk2 clksrc2 0 v = (time < 2.045u) ? v(base) : (time < 2.945u) ? 0 : (time < 4.545u) ? v(base) : 0
+rclk2 clksrc2 clkin2 50
+ven2 ensrc2 0 pwl(0 0 313.7n 0 314.7n {vccd})
+ren2 ensrc2 enin2 50
+xlsclk2 clkin2 clk2 clkb2_ls vccd vdd 0 lvlshift
+xlsen2 enin2 en2 enb2_ls vccd vdd 0 lvlshift
+xdut2 clk2 en2 vdd nbias2 pa2 pb2 s12 s22 run2 runb2 miss2 vdd 0 clkgen
+xbias2 vdd vpump pg run2 runb2 miss2 vref nbias2 0 passdev
+cmiss2 miss2 0 20f
+crun2 run2 0 40f
+crunb2 runb2 0 50f
 
 * each phase drives the first stage of three pump drivers plus wiring
 .subckt drvin in vs gnd
@@ -55,10 +76,11 @@ crun run 0 40f
 crunb runb 0 50f
 
 .save v(vddc) v(vccd) v(clksrc) v(ensrc) v(pa) v(pb) v(s1) v(s2) v(run) v(runb) i(vddc)
+.save v(miss) v(clksrc2) v(miss2) v(run2)
 
 .control
 set num_threads=1
-tran 0.1n 7.6u
+tran 0.1n 9.6u
 
 meas tran vdd_level avg v(vddc) from=100n to=200n
 meas tran vccd_level avg v(vccd) from=100n to=200n
@@ -299,11 +321,11 @@ end
 
 * phases while run is low
 let busy = (v(run) lt h) * (((v(pa) gt h) + (v(pb) gt h) + (v(s1) gt h) + (v(s2) gt h)) gt 0)
-meas tran busy_time integ busy from=10n to=7.6u
+meas tran busy_time integ busy from=10n to=9.6u
 
 * supply current of the clock generator alone
 meas tran idd_run avg i(vddc) from=1000n to=1400n
-meas tran idd_idle avg i(vddc) from=7200n to=7600n
+meas tran idd_idle avg i(vddc) from=9200n to=9600n
 
 let gap_ns = 1e9 * gap
 let margin_ns = 1e9 * margin
@@ -317,6 +339,51 @@ let runt_ns = 1e9 * shortest
 let runt_loss_ns = 1e9 * runt_loss
 let idd_run_ua = -1e6 * idd_run
 let idd_idle_ua = -1e6 * idd_idle
+
+* missing-edge detector: stopped high, then stopped low for 0.9 us and for good
+let gap_high = -1
+let gap_back = -1
+let gap_low = -1
+let gap_low_back = -1
+let first_back = -1
+let first_back2 = -1
+let last_low2 = -1
+let gap_end2 = -1
+let stop_low2 = -1
+meas tran gap_high when v(miss)=$&h rise=1 td=$&last_high
+meas tran first_back when v(clksrc)=$&hc fall=1 td=4.045u
+meas tran gap_back when v(miss)=$&h fall=1 td=$&first_back
+meas tran last_low1 when v(clksrc2)=$&hc fall=1 td=2.0u
+meas tran gap_low when v(miss2)=$&h rise=1 td=$&last_low1
+meas tran first_back2 when v(clksrc2)=$&hc rise=1 td=2.9u
+meas tran gap_low_back when v(miss2)=$&h fall=1 td=$&first_back2
+meas tran run2_gap min v(run2) from=2.0u to=3.5u
+meas tran last_low2 when v(clksrc2)=$&hc fall=1 td=4.5u
+meas tran gap_end2 when v(miss2)=$&h rise=1 td=$&last_low2
+meas tran stop_low2 when v(run2)=$&h fall=1 td=$&last_low2
+let gap_assert_ns = 1e9 * (gap_high - last_high)
+if gap_low - last_low1 > gap_high - last_high
+  let gap_assert_ns = 1e9 * (gap_low - last_low1)
+end
+if gap_end2 - last_low2 > gap_assert_ns / 1e9
+  let gap_assert_ns = 1e9 * (gap_end2 - last_low2)
+end
+let gap_assert_min_ns = 1e9 * (gap_high - last_high)
+if gap_low - last_low1 < gap_high - last_high
+  let gap_assert_min_ns = 1e9 * (gap_low - last_low1)
+end
+let gap_release_ns = 1e9 * (gap_back - first_back)
+if gap_low_back - first_back2 > gap_back - first_back
+  let gap_release_ns = 1e9 * (gap_low_back - first_back2)
+end
+let run_in_gap_v = run2_gap
+let run_fall_low2_us = 1e6 * (stop_low2 - last_low2)
+if gap_high < 0 | gap_back < 0 | gap_low < 0 | gap_low_back < 0 | gap_end2 < 0 | stop_low2 < 0
+  let fail = 1
+end
+if run2_gap < h
+  let fail = 1
+end
 echo "gap_ns = $&gap_ns"
 echo "margin_ns = $&margin_ns"
 echo "p_width_ns = $&p_width_ns"
@@ -331,6 +398,11 @@ let busy_ns = 1e9 * busy_time
 echo "busy_ns = $&busy_ns"
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_idle_ua = $&idd_idle_ua"
+echo "gap_assert_ns = $&gap_assert_ns"
+echo "gap_assert_min_ns = $&gap_assert_min_ns"
+echo "gap_release_ns = $&gap_release_ns"
+echo "run_in_gap_v = $&run_in_gap_v"
+echo "run_fall_low2_us = $&run_fall_low2_us"
 echo "fail = $&fail"
 .endc
 .end

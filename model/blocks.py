@@ -22,7 +22,8 @@ vclk clk_src 0 pulse(0 {setup['vccd']} 20n 1n 1n 49n 100n)
 rclk clk_src clk 50
 xlsclk clk clkh clkhb vccd vdd 0 lvlshift
 xlsen vccd enh enhb vccd vdd 0 lvlshift
-xclk clkh enh vdd pa pb s1 s2 run runb vdd 0 clkgen
+* the missing-edge detector's bias tied off: the clock never stops here
+xclk clkh enh vdd 0 pa pb s1 s2 run runb gap vdd 0 clkgen
 
 xdut pa pb s1 s2 vpump vout vout 0 pumpcore
 
@@ -72,17 +73,17 @@ vrunb runb 0 0
 vvref vref 0 {setup['vref']}
 
 * gate swept at the working VPUMP
-xsweep vdd vpump pg run runb vref 0 passdev
+xsweep vdd vpump pg run runb 0 vref nb_xsweep 0 passdev
 vvpump vpump 0 {vpump:.4f}
 vpg pg 0 0
 
 * the same at a low VPUMP, where the drain voltage lowers the threshold
-xlow vdd vlow pglow run runb vref 0 passdev
+xlow vdd vlow pglow run runb 0 vref nb_xlow 0 passdev
 vvlow vlow 0 {VPUMP_LOW}
 vpglow pglow 0 0
 
 * reservoir charged by a ramp with the device off
-xres vdd vres vdd run runb vref 0 passdev
+xres vdd vres vdd run runb 0 vref nb_xres 0 passdev
 vres vres 0 pwl(0 1.0 0.2u 1.0 1.2u 2.0 2u 2.0)
 
 .control
@@ -118,7 +119,7 @@ vvpump vpump 0 {vpump:.4f}
     body = supplies + f"""
 * amplifier into the pass gate, held at the working gate voltage by a dc servo on inm
 xamp 0 inm pg vdd 0 erroramp
-xpass vdd vpump pg run runb vref 0 passdev
+xpass vdd vpump pg run runb 0 vref nb_xpass 0 passdev
 eservo servo 0 vol='v(pg) - {pg_operating:.4f}'
 lservo servo inm 1e12
 cservo inm ac_in 1
@@ -126,19 +127,19 @@ vac ac_in 0 dc 0 ac 1
 
 * output limits, each into a pass gate
 xlow 0 high outlow vdd 0 erroramp
-xpasslow vdd vpump outlow run runb vref 0 passdev
+xpasslow vdd vpump outlow run runb 0 vref nb_xpasslow 0 passdev
 vhigh high 0 0.3
 xhigh 0 low outhigh vdd 0 erroramp
-xpasshigh vdd vpump outhigh run runb vref 0 passdev
+xpasshigh vdd vpump outhigh run runb 0 vref nb_xpasshigh 0 passdev
 vlow low 0 -0.3
 
 * clamp: the amplifier at its low limit and VPUMP swept, with and without the clamp;
 * the second reference sits far above the range, which takes that clamp out
 xclampamp 0 high pgc vdd 0 erroramp
-xclamp vdd vclamp pgc run runb vref 0 passdev
+xclamp vdd vclamp pgc run runb 0 vref nb_xclamp 0 passdev
 vclamp vclamp 0 {vpump:.4f}
 xfreeamp 0 high pgf vdd 0 erroramp
-xfree vdd vfree pgf run runb vfar 0 passdev
+xfree vdd vfree pgf run runb 0 vfar nb_xfree 0 passdev
 vfree vfree vfreesrc 0
 efree vfreesrc 0 vclamp 0 1
 vfar vfar 0 3.0
@@ -174,7 +175,7 @@ wrdata amp_clamp.dat clamped free
     body = supplies + f"""
 * release: RUN rises at 1 us with FB a little above the trip point and VPUMP low
 xrelamp 0 above pgr vdd 0 erroramp
-xrel vdd vlow pgr runr runbr vref 0 passdev
+xrel vdd vlow pgr runr runbr 0 vref nb_xrel 0 passdev
 vabove above 0 0.025
 vvlow vlow 0 0.5
 vrunr runr 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -224,9 +225,9 @@ xdiv4 vref4 fb4 ss4 out4 vdd 0 0 divider
 * each FB and SS loaded by the amplifier, its output into a pass gate
 vvpump vpump 0 1.8
 xamp3 ss3 fb3 pg3 vdd 0 erroramp
-xpass3 vdd vpump pg3 vdd 0 vref3 0 passdev
+xpass3 vdd vpump pg3 vdd 0 0 vref3 nb_xpass3 0 passdev
 xamp4 ss4 fb4 pg4 vdd 0 erroramp
-xpass4 vdd vpump pg4 vdd 0 vref4 0 passdev
+xpass4 vdd vpump pg4 vdd 0 0 vref4 nb_xpass4 0 passdev
 
 .control
 set num_threads=1
@@ -273,21 +274,23 @@ def pulldown(setup, vpump):
     body = f"""
 * RUN rises at 0.5 us, so that the GO latch starts from its reset state
 vvdd vdd 0 {vdd}
+vvref vref_src 0 {setup['vref']}
+rvref vref_src vref 1k
 vrun run 0 pwl(0 0 0.5u 0 0.51u {vdd})
 vrunb runb 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0)
 
 * release level: VPUMP ramped at 1 V/us with RUN high, near its rate at start-up
-xramp vout1 hold1 go1 ramp run runb vdd 0 pulldown
+xramp vout1 hold1 go1 ramp run runb vref vdd 0 pulldown
 vramp ramp 0 pwl(0 0 1u 0 3.2u 2.2)
 vout1 vout1 0 0
 
 * VPUMP load at the working level
-xload vout2 hold2 go2 vpump run runb vdd 0 pulldown
+xload vout2 hold2 go2 vpump run runb vref vdd 0 pulldown
 vvpump vpump 0 {vpump:.4f}
 vout2 vout2 0 -5.0
 
 * on-resistance with RUN low, output 0.5 V below GND
-xhold vout3 hold3 go3 0 0 vdd vdd 0 pulldown
+xhold vout3 hold3 go3 0 0 vdd vref vdd 0 pulldown
 vout3 vout3 0 -0.5
 
 .control

@@ -20,7 +20,7 @@ module negpump_model #(
     parameter real CLAMP_WIDTH_V   = 0.021,
 
     // output node
-    parameter real OUTPUT_F        = 100.0e-12,
+    parameter real OUTPUT_F        = 150.0e-12,
     parameter real RAIL_F          = 200.0e-12,
     parameter real HOLD_OHM        = 244.0,
     parameter real RELEASE_V       = 1.665,

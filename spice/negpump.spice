@@ -13,18 +13,19 @@ xlsclk CLK clkh clkhb VCCD VDD GND lvlshift
 xlsen EN enh enhb VCCD VDD GND lvlshift
 
 * four-phase clock, enable and clock-loss gating
-xclk clkh enh go pa pb s1 s2 run runb VDD GND clkgen
+xclk clkh enh go nbias pa pb s1 s2 run runb gap VDD GND clkgen
 
 * pump core
 xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 
 * regulation
-xpass VDD vpump pg run runb VREF GND passdev
+xpass VDD vpump pg run runb gap VREF nbias GND passdev
 xamp ss fb pg VDD GND erroramp
 xdiv VREF fb ss VSENSE run runb GND divider
-xpd VOUT hold go vpump run runb VDD GND pulldown
+xpd VOUT hold go vpump run runb VREF VDD GND pulldown
 
-* output capacitor, 56 x 1.8 pF, bottom plate on GND
-xcout VOUT GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=56 m=56
+* output capacitor, 84 x 1.8 pF, bottom plate on GND: 150 pF holds a 0.9 us clock gap
+* at 50 uA to about 130 mV of drift
+xcout VOUT GND sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=84 m=84
 
 .ends negpump_split

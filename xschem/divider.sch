@@ -342,11 +342,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 170 0 1 {name=l104 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 220 170 0 1 {name=l104 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 180 200 0 0 {name=l105 sig_type=std_logic lab=nramp}
 C {lab_pin.sym} 220 230 0 1 {name=l106 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 220 200 0 1 {name=l107 sig_type=std_logic lab=GND}
-T {1/8: ramp sink, then holds SS at GND through its triode} 140 245 0 0 0.2 0.2 {}
+T {1/8: ramp sink, then holds SS at GND through its triode and R36, R37} 140 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 200 0 0 {name=M3
 L=8
 W=1
@@ -407,3 +407,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=
 C {lab_pin.sym} 1480 -30 0 1 {name=l102 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1480 30 0 1 {name=l103 sig_type=std_logic lab=VOUT}
 T {14x14: 0.4 pF across r2, zero near 160 kHz gives the phase lead at the crossover; bottom plate on VOUT} 1420 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R36
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 370 0 1 {name=l126 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 200 430 0 1 {name=l127 sig_type=std_logic lab=sink1}
+C {lab_pin.sym} 180 400 0 0 {name=l128 sig_type=std_logic lab=GND}
+T {2 x 0.35/200 in series with the sink: once SS falls below the sink current times this resistance the ramp ends in an exponential of about 1.5 us, so the pump and VPUMP slow down with it} 140 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 400 0 0 {name=R37
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 520 370 0 1 {name=l129 sig_type=std_logic lab=sink1}
+C {lab_pin.sym} 520 430 0 1 {name=l130 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 500 400 0 0 {name=l131 sig_type=std_logic lab=GND}

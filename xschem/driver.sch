@@ -411,7 +411,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2620 -370 0 1 {name=l87 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2580 -340 0 0 {name=l88 sig_type=std_logic lab=s1_g}
+C {lab_pin.sym} 2580 -340 0 0 {name=l88 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 2620 -310 0 1 {name=l89 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 -340 0 1 {name=l90 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -120 0 0 {name=CX1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
@@ -491,7 +491,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2620 -150 0 1 {name=l107 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 2580 -120 0 0 {name=l108 sig_type=std_logic lab=s2_g}
+C {lab_pin.sym} 2580 -120 0 0 {name=l108 sig_type=std_logic lab=s2_n}
 C {lab_pin.sym} 2620 -90 0 1 {name=l109 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2620 -120 0 1 {name=l110 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CX2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
@@ -562,151 +562,4 @@ spiceprefix=X
 C {lab_pin.sym} 680 290 0 1 {name=l127 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 680 350 0 1 {name=l128 sig_type=std_logic lab=GND}
 T {deep n-well on the substrate} 620 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 540 0 0 {name=MXG1P
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 220 510 0 1 {name=l129 sig_type=std_logic lab=VPUMP}
-C {lab_pin.sym} 180 540 0 0 {name=l130 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 220 570 0 1 {name=l131 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 220 540 0 1 {name=l132 sig_type=std_logic lab=VPUMP}
-T {NOR of S1 and s1_p drives MX1N: on only once s1_p has taken y1 back down, so MX1P is off by then} 140 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 540 0 0 {name=MXG1Q
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 510 0 1 {name=l133 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 660 540 0 0 {name=l134 sig_type=std_logic lab=s1_p}
-C {lab_pin.sym} 700 570 0 1 {name=l135 sig_type=std_logic lab=s1_g}
-C {lab_pin.sym} 700 540 0 1 {name=l136 sig_type=std_logic lab=VPUMP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 540 0 0 {name=MXG1N
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 510 0 1 {name=l137 sig_type=std_logic lab=s1_g}
-C {lab_pin.sym} 1140 540 0 0 {name=l138 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1180 570 0 1 {name=l139 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1180 540 0 1 {name=l140 sig_type=std_logic lab=GND}
-T {S1 turns MX1N off as early as s1_n turns MX1P on} 1100 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 540 0 0 {name=MXG1M
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 510 0 1 {name=l141 sig_type=std_logic lab=s1_g}
-C {lab_pin.sym} 1620 540 0 0 {name=l142 sig_type=std_logic lab=s1_p}
-C {lab_pin.sym} 1660 570 0 1 {name=l143 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1660 540 0 1 {name=l144 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 760 0 0 {name=MXG2P
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 220 730 0 1 {name=l145 sig_type=std_logic lab=VPUMP}
-C {lab_pin.sym} 180 760 0 0 {name=l146 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 220 790 0 1 {name=l147 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 220 760 0 1 {name=l148 sig_type=std_logic lab=VPUMP}
-T {as MXG1P to MXG1M, for MX2N} 140 805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 760 0 0 {name=MXG2Q
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 700 730 0 1 {name=l149 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 660 760 0 0 {name=l150 sig_type=std_logic lab=s2_p}
-C {lab_pin.sym} 700 790 0 1 {name=l151 sig_type=std_logic lab=s2_g}
-C {lab_pin.sym} 700 760 0 1 {name=l152 sig_type=std_logic lab=VPUMP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 760 0 0 {name=MXG2N
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 730 0 1 {name=l153 sig_type=std_logic lab=s2_g}
-C {lab_pin.sym} 1140 760 0 0 {name=l154 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1180 790 0 1 {name=l155 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1180 760 0 1 {name=l156 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 760 0 0 {name=MXG2M
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 730 0 1 {name=l157 sig_type=std_logic lab=s2_g}
-C {lab_pin.sym} 1620 760 0 0 {name=l158 sig_type=std_logic lab=s2_p}
-C {lab_pin.sym} 1660 790 0 1 {name=l159 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1660 760 0 1 {name=l160 sig_type=std_logic lab=GND}
 T {Bottom plates follow PA and PB directly, so both sit low in the gap and while the clock is stopped. p-well diode drawn with area 0.01 um2, as in the stage.} 140 -1160 0 0 0.2 0.2 {}

@@ -18,17 +18,17 @@ rrun run_src run 1k
 vrunb runb_src 0 0
 rrunb runb_src runb 1k
 
-xpass vdd vpump pg run runb vref 0 passdev
+xpass vdd vpump pg run runb 0 vref nbias 0 passdev
 vamp vdd vdd_amp 0
 xamp 0 fbamp pg vdd_amp 0 erroramp
-xdiv vref j fbdiv vout runb 0 divider
+xdiv vref fbdiv ssdiv vout run runb 0 divider
 
 * pump stand-in: vout = -3 vpump + ro iout, drawing 3 iout and 110 uA of overhead from vpump
 bpump vout 0 i = (v(vout) + 3 * v(vpump)) / {ro}
 bdraw vpump 0 i = 3 * (v(vout) + 3 * v(vpump)) / {ro} + 110u
 
-* 200 pF rail and 100 pF on chip; 5 to 50 uA step in 100 ns at 2 us
-cout vout 0 300p
+* 200 pF rail and 150 pF on chip; 5 to 50 uA step in 100 ns at 2 us
+cout vout 0 350p
 iload 0 vout dc 0 pwl(0 5u 2u 5u 2.1u 50u)
 
 * loop broken at the divider tap by double injection, so the amplifier's input
@@ -36,7 +36,7 @@ iload 0 vout dc 0 pwl(0 5u 2u 5u 2.1u 50u)
 vinj fbamp fbdiv dc 0 ac 0
 iinj 0 fbdiv dc 0 ac 0
 
-.nodeset v(vout)=-5 v(vpump)=1.7 v(fbdiv)=0 v(fbamp)=0 v(j)=0.97
+.nodeset v(vout)=-5 v(vpump)=1.7 v(fbdiv)=0 v(fbamp)=0 v(xdiv.j)=0.97
 
 .save v(vout) v(vpump) v(pg) v(vdd) v(fbdiv) v(fbamp) i(vinj) i(vamp)
 

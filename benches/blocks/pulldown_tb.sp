@@ -24,8 +24,8 @@ vpsrc psrc 0 {vtarget - 8k * iload}
 spump psrc vout go 0 pumpsw
 .model pumpsw sw vt={vdd / 2} vh=0.1 ron=8k roff=1e12
 
-* rail: 200 pF off chip and 100 pF on chip, load pushed in from GND
-cout vout 0 300p
+* rail: 200 pF off chip and 150 pF on chip, load pushed in from GND
+cout vout 0 350p
 iload 0 vout {iload}
 vsense vout vout_cell 0
 

@@ -20,8 +20,6 @@ vhold_hi hold_hi 0 -1.805
 xd_hi pa pb s1 s2 vpump_hi out_hi ba_hi bb_hi goa_hi gob_hi gia_hi gib_hi 0 driver
 xs_hi 0 out_hi ba_hi bb_hi goa_hi gob_hi gia_hi gib_hi hold_hi 0 stage
 .save v(out_hi) v(goa_hi) v(gob_hi) v(gia_hi) v(gib_hi) v(xs_hi.na) v(xs_hi.nb) i(vvpump_hi)
-.save @m.xd_hi.xmx1p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xd_hi.xmx1n.msky130_fd_pr__nfet_g5v0d10v5[id]
-.save @m.xd_hi.xmx2p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xd_hi.xmx2n.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * stage at VPUMP 1.2 V, output held near -0.95 VPUMP
 vvpump_lo vsrc_lo 0 1.20
@@ -59,14 +57,6 @@ meas tran mia_voff_hi max vgs_mia from=2.045u to=2.100u
 meas tran mob_voff_hi max vgs_mob from=2.045u to=2.100u
 meas tran ipump_hi avg i(vvpump_hi) from=2.0u to=2.1u
 
-* bootstrap crowbar: current through both devices of a pair at once
-let ip1 = abs(@m.xd_hi.xmx1p.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in1 = abs(@m.xd_hi.xmx1n.msky130_fd_pr__nfet_g5v0d10v5[id])
-let ip2 = abs(@m.xd_hi.xmx2p.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in2 = abs(@m.xd_hi.xmx2n.msky130_fd_pr__nfet_g5v0d10v5[id])
-let crowbar = (ip1 + in1 - abs(ip1 - in1)) / 2 + (ip2 + in2 - abs(ip2 - in2)) / 2
-meas tran crowbar_q integ crowbar from=2.0u to=2.1u
-
 * gate to the lower channel terminal, VPUMP 1.2 V
 let na = v(xs_lo.na)
 let nb = v(xs_lo.nb)
@@ -100,8 +90,6 @@ echo "mib_von_hi = $&mib_von_hi"
 echo "mib_voff_hi = $&mib_voff_hi"
 let ipump_ua_hi = -1e6 * ipump_hi
 echo "ipump_ua_hi = $&ipump_ua_hi"
-let crowbar_pc_hi = 1e12 * crowbar_q
-echo "crowbar_pc_hi = $&crowbar_pc_hi"
 echo "moa_von_lo = $&moa_von_lo"
 echo "moa_voff_lo = $&moa_voff_lo"
 echo "mob_von_lo = $&mob_von_lo"

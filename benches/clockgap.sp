@@ -12,10 +12,10 @@ rvccd vccd_src vccd 10
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
-* 10 MHz clock held low from 17.0 to 17.9 us, shorter than the clock-loss timer
+* 10 MHz clock held low from 20.0 to 20.9 us, shorter than the clock-loss timer
 vclk clk_src 0 pulse(0 {vccd} 20n 1n 1n 49n 100n)
 sclk clk_src clk_gate stop 0 clkstop
-vstop stop 0 pwl(0 1 17u 1 17.001u 0 17.9u 0 17.901u 1)
+vstop stop 0 pwl(0 1 20u 1 20.001u 0 20.9u 0 20.901u 1)
 .model clkstop sw vt=0.5 vh=0.1 ron=1 roff=1e9
 rclk clk_gate clk 50
 rclkoff clk 0 100k
@@ -33,7 +33,11 @@ iload 0 vout {iload}
 .control
 set num_threads=1
 listing e > listing.txt
-tran 1n 26u
+* the step is held to a tenth of the clock period: with ngspice's default limit of a
+* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
+* inverters, still below threshold, then stop the run (timestep too small at pa_n,
+* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+tran 1n 29u 0 10n
 rusage time
 write stress.raw
 
@@ -41,10 +45,10 @@ let vfirst = 1
 let vsecond = -1
 let vhigh = 1
 let vlow = -1
-meas tran vfirst avg v(vout) from=15u to=16u
-meas tran vsecond avg v(vout) from=16u to=17u
-meas tran vhigh max v(vout) from=17u to=26u
-meas tran vlow min v(vout) from=17u to=26u
+meas tran vfirst avg v(vout) from=18u to=19u
+meas tran vsecond avg v(vout) from=19u to=20u
+meas tran vhigh max v(vout) from=20u to=29u
+meas tran vlow min v(vout) from=20u to=29u
 let drift_mv = 1000 * abs(vsecond - vfirst)
 let gap_error_mv = 1000 * abs(vhigh + 5.0)
 if abs(vlow + 5.0) > abs(vhigh + 5.0)

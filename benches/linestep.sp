@@ -8,7 +8,7 @@ negpump line step: VDD moved by 0.3 V in 1 us and back while regulating at 50 uA
 .param dv = {vdd > 3.35 ? -0.3 : 0.3}
 
 * supplies and reference through source impedances
-vvdd vdd_src 0 pwl(0 {vdd} 17u {vdd} 18u {vdd + dv} 20u {vdd + dv} 21u {vdd})
+vvdd vdd_src 0 pwl(0 {vdd} 20u {vdd} 21u {vdd + dv} 23u {vdd + dv} 24u {vdd})
 rvdd vdd_src vdd 1
 vvccd vccd_src 0 {vccd}
 rvccd vccd_src vccd 10
@@ -32,7 +32,11 @@ iload 0 vout {iload}
 .control
 set num_threads=1
 listing e > listing.txt
-tran 1n 26u
+* the step is held to a tenth of the clock period: with ngspice's default limit of a
+* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
+* inverters, still below threshold, then stop the run (timestep too small at pa_n,
+* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+tran 1n 29u 0 10n
 rusage time
 write stress.raw
 
@@ -40,10 +44,10 @@ let vfirst = 1
 let vsecond = -1
 let vhigh = 1
 let vlow = -1
-meas tran vfirst avg v(vout) from=15u to=16u
-meas tran vsecond avg v(vout) from=16u to=17u
-meas tran vhigh max v(vout) from=17u to=26u
-meas tran vlow min v(vout) from=17u to=26u
+meas tran vfirst avg v(vout) from=18u to=19u
+meas tran vsecond avg v(vout) from=19u to=20u
+meas tran vhigh max v(vout) from=20u to=29u
+meas tran vlow min v(vout) from=20u to=29u
 let drift_mv = 1000 * abs(vsecond - vfirst)
 let line_error_mv = 1000 * abs(vhigh + 5.0)
 if abs(vlow + 5.0) > abs(vhigh + 5.0)

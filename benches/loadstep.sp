@@ -19,15 +19,19 @@ ren en_src en 50
 
 xdut vdd vccd 0 clk en vref vout negpump
 
-* rail, load steps from 5 to 50 uA in 100 ns at 19.5 us, once the 2.5 V start-up has settled
+* rail, load steps from 5 to 50 uA in 100 ns at 22 us, once the 2.5 V start-up has settled
 crail vout 0 200p
-iload 0 vout pwl(0 5u 19.5u 5u 19.6u 50u)
+iload 0 vout pwl(0 5u 22u 5u 22.1u 50u)
 
 .save v(vout)
 
 .control
 set num_threads=1
-tran 1n 29.5u
+* the step is held to a tenth of the clock period: with ngspice's default limit of a
+* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
+* inverters, still below threshold, then stop the run (timestep too small at pa_n,
+* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+tran 1n 32u 0 10n
 write loadstep.raw v(vout)
 
 let vbefore = 1
@@ -36,24 +40,24 @@ let vpeak = 1
 let worst = -99
 let last = 1
 let texit = 0
-meas tran vbefore avg v(vout) from=18.5u to=19.5u
-meas tran vearlier avg v(vout) from=17.5u to=18.5u
-meas tran vpeak max v(vout) from=19.5u to=29.5u
+meas tran vbefore avg v(vout) from=21u to=22u
+meas tran vearlier avg v(vout) from=20u to=21u
+meas tran vpeak max v(vout) from=22u to=32u
 let undershoot_mv = 1000 * abs(vpeak - vbefore)
 
 * recovery: last exit from the 150 mV band around -5.0 V after the step
 let outside = abs(v(vout) + 5.0) - 0.15
-meas tran worst max outside from=19.5u to=29.5u
-meas tran last find outside at=29.5u
+meas tran worst max outside from=22u to=32u
+meas tran last find outside at=32u
 if worst < 0
   let recovery_us = 0
 else
   if last > 0
     let recovery_us = 12
   else
-    meas tran texit when outside=0 cross=last from=19.5u to=29.5u
-    let recovery_us = (texit - 19.5e-6) * 1e6
-    if texit < 19.5e-6
+    meas tran texit when outside=0 cross=last from=22u to=32u
+    let recovery_us = (texit - 22e-6) * 1e6
+    if texit < 22e-6
       let recovery_us = -1
     end
   end

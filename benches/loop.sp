@@ -38,7 +38,11 @@ iload 0 vout {iload}
 
 .control
 set num_threads=1
-tran 1n 38u
+* the step is held to a tenth of the clock period: with ngspice's default limit of a
+* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
+* inverters, still below threshold, then stop the run (timestep too small at pa_n,
+* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+tran 1n 38u 0 10n
 write loop.raw v(vsense) v(vout)
 .endc
 .end

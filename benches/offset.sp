@@ -14,7 +14,7 @@ rpump vpump 0 7.6k
 
 xamp ss fb pg vdd 0 erroramp
 xdiv vref fb ss vout run runb 0 divider
-xpass vdd vpump pg run runb 0 vref nbias 0 passdev
+xpass vdd vpump pg run runb 0 vdd vref nbias 0 passdev
 
 .control
 set num_threads=1

@@ -30,7 +30,11 @@ iload 0 vout {iload}
 .control
 set num_threads=1
 listing e > listing.txt
-tran 1n 24u
+* the step is held to a tenth of the clock period: with ngspice's default limit of a
+* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
+* inverters, still below threshold, then stop the run (timestep too small at pa_n,
+* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+tran 1n 24u 0 10n
 rusage time
 
 * window of ten clock periods before EN falls at 21.5 us
@@ -55,6 +59,9 @@ meas tran pin_dd avg pdd from=20.5u to=21.5u
 meas tran pin_ccd avg pccd from=20.5u to=21.5u
 meas tran pin_ref avg pref from=20.5u to=21.5u
 meas tran vidle max v(vout) from=0 to=1u
+let hold_lift = 1
+let holdgap = v(xdut.xloop.hold) - v(vout)
+meas tran hold_lift max holdgap from=20.5u to=21.5u
 meas tran vend find v(vout) at=24u
 
 * last time outside the 2 % band around the window's mean, after EN rises; a
@@ -84,15 +91,16 @@ if vout_v < 0 & drift_mv < 15
     echo "efficiency_pct = $&efficiency_pct"
   end
 end
-* a run still outside the band in the last clock period before the window has not settled
-if tsettle > 1.001e-6
-  if tsettle < 20.4e-6
-    echo "startup_us = $&startup_us"
-  end
+* a run still outside the band in the last clock period before the window has not
+* settled, and a run that never reached the window prints no start-up figures
+if tsettle > 1.001e-6 & tsettle < 20.4e-6 & vout_v < 0 & drift_mv < 15
+  echo "startup_us = $&startup_us"
 end
-if vpeak < 0
+if vpeak < 0 & vout_v < 0 & drift_mv < 15
   echo "startup_peak_v = $&vpeak"
 end
+let hold_lift_mv = 1000 * hold_lift
+echo "# regulation: HOLD at most $&hold_lift_mv mV above VOUT"
 echo "# idle: most positive vout $&vidle_mv mV"
 echo "# disable: vout $&vend V at 24 us"
 

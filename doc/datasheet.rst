@@ -1,7 +1,7 @@
 negpump datasheet
 =================
 
-negpump generates a regulated -5.0 V rail for the erase and verify circuits of an embedded flash array. It runs from a 2.5 to 3.6 V supply over -40 to 125 C and delivers 0 to 50 uA into a 200 pF rail, with 100 pF of its own on chip. A PMOS pass device regulates the pump supply VPUMP near 1.8 V, and a three-stage cross-coupled negative charge pump, clocked at 10 MHz in four non-overlapping phases, multiplies it by -3. Every device is a SKY130 g5v0d10v5 transistor, a cap_mim_m3_1 capacitor or a res_high_po resistor, and every pump switch sits in an isolated p-well inside a deep n-well at GND.
+negpump generates a regulated -5.0 V rail for the erase and verify circuits of an embedded flash array. It runs from a 2.5 to 3.6 V supply over -40 to 125 C and delivers 0 to 50 uA into a 200 pF rail, with 150 pF of its own on chip. A PMOS pass device regulates the pump supply VPUMP near 1.8 V, and a three-stage cross-coupled negative charge pump, clocked at 10 MHz in four non-overlapping phases, multiplies it by -3. Every device is a SKY130 g5v0d10v5 transistor, a cap_mim_m3_1 capacitor or a res_high_po resistor, and every pump switch sits in an isolated p-well inside a deep n-well at GND.
 
 Block diagram
 -------------
@@ -12,9 +12,11 @@ Block diagram
                                    ^ GO                      | VPUMP supplies drivers and bottom plates
    VDD -> passdev -> VPUMP (200 pF, clamp) -------------------+
             ^ PG                                      pulldown: holds VOUT and the stage nodes at GND
-   erroramp <- FB <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP is up, then GO
+   erroramp <- FB, SS <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP passes 1.8 V, then GO
+      soft start: SS ramps from FB's level to GND from RUN
+   clkgen: GAP after about 200 ns without a clock edge holds the pass device's gate at VDD
 
-The error amplifier compares the divider tap FB with GND. FB sits at 0 V when VOUT is -25/5 of J, and J, the soft-start node, settles at 1.0 V, five sixths of VREF. The amplifier drives the gate of the pass device, which feeds VPUMP and its 200 pF reservoir. The clock generator makes two complementary bottom-plate phases (PA, PB) with a gap between them and two switch phases (S1, S2) inside them, so that a transfer switch conducts only while its flying capacitor is pulled down.
+The error amplifier compares the divider tap FB with SS, the soft-start reference, which rests at GND in regulation. FB sits at 0 V when VOUT is -5.0 V, since J, one unit below VREF, settles at 1.0 V and VOUT is then -25/5 of J. The amplifier's input pair is folded so that its output driver is a PMOS at VDD, and it drives the gate of the pass device, which feeds VPUMP and its 200 pF reservoir, so a step on VDD moves the gate with it. The clock generator makes two complementary bottom-plate phases (PA, PB) with a gap between them and two switch phases (S1, S2) inside them, so that a transfer switch conducts only while its flying capacitor is pulled down.
 
 Pins
 ----
@@ -49,7 +51,7 @@ Pins
    * - VREF
      - input
      - 1.2 V
-     - reference; it feeds the divider, about 2 uA
+     - reference; it feeds the divider (about 2 uA) and the gate of the pulldown's release comparator
    * - VOUT
      - output
      - -5.0 V
@@ -60,15 +62,17 @@ Operating modes
 
 RUN is EN together with a clock edge seen within about the last microsecond, and every mode follows RUN.
 
-While RUN is low the pass device is off, VPUMP is discharged, J is held at GND, and the pulldown holds VOUT, n1, n2 and the six flying nodes at GND with any load on the rail.
+While RUN is low the pass device is off, VPUMP is discharged, SS follows FB, and the pulldown holds VOUT, n1, n2 and the six flying nodes at GND with any load on the rail.
 
-When RUN rises, the pass device charges VPUMP while both bottom plates of every stage follow it up and the stage ties hold the top plates at GND, so that every flying capacitor is precharged. Once VPUMP passes the pulldown's detector (about 1.8 V at 27 and -40 C, 1.5 V at 125 C), the pulldown lets go of the rail and raises GO, and the phases start. The target ramps with J, so the output settles within the start-up limit.
+When RUN rises, the pass device charges VPUMP while both bottom plates of every stage follow it up and the stage ties hold the top plates at GND, so that every flying capacitor is precharged. The fall of RUNB kicks SS about 80 mV below FB (120 mV at 3.6 V) through a small MIM, so the amplifier turns the pass device on at once. Once VPUMP passes 1.8 V, compared with VREF through a tap of two thirds, the pulldown lets go of the rail and latches GO, and the phases start. SS ramps towards GND at 0.4 to 1.2 V/us referred to the output (slowest at ff_hot and 2.5 V, fastest at ss_cold and 3.6 V), and its last part is an exponential of about 1.5 us, so the pump slows down with it and the output settles without passing -5.15 V.
 
 In regulation the loop holds VPUMP at the level that gives -5.0 V at the output, from no load to 50 uA.
 
 When EN falls, RUN falls, the phases stop with both bottom plates high, the pass device turns off and the pulldown pulls the rail up to GND while the stage ties take every node to GND.
 
-A lost clock is a disable: about a microsecond after the last edge RUN falls. When the clock returns RUN rises again, and since J was held at GND meanwhile, the return is a full start-up.
+About 200 ns after the last clock edge the clock generator raises GAP, which opens the pass device's gate from PG and holds it at VDD, so VPUMP stops rising while the pump stands still and the amplifier, whose own output is not forced, integrates only the real error. The first edge after the clock's return clears GAP. VOUT drifts up by the load current over 350 pF during a gap, about 130 mV in 0.9 us at 50 uA.
+
+A clock lost for longer is a disable: RUN falls 1.4 to 2.7 us after the last edge, never inside a 0.9 us gap. When the clock returns RUN rises again, and since SS followed FB meanwhile, the return is a start-up from wherever the output stands.
 
 Departures from the reference design
 ------------------------------------

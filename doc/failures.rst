@@ -157,3 +157,57 @@ The drawn core can carry its well junctions into sign-off if it brings its stage
 - The output error at ss_cold, 2.5 V, no load rose to 157.6 mV against 150 mV, and the loop bench at ss_cold with no load found no tone pair around unit gain.
 - The planted pass-device fault stopped with a timestep too small at 4.5 us at tt instead of failing the function row.
 
+
+Soft-start ramp released by GO
+------------------------------
+
+The first linear soft start ramped SS, the amplifier's reference input, from FB's level towards GND from the moment RUN rose. With the Miller amplifier of the time, whose output slewed down at 0.1 to 0.25 V/us, VPUMP reached the release level only 4.7 us after EN at tt, 2.5 V, when the target already led the output by 2.8 V. The pump then chased it at full rate and the output overshot to -5.143 V, still creeping through the regulation window. Releasing the ramp with GO instead, with a small MIM from RUNB to SS that kicks SS about 80 mV below FB at RUN, repeated the failure recorded above for J held until GO: the target led by the kick alone, the loop let VPUMP fall with it after the release, and at ss_cold, 2.5 V the run stopped at 8.47 us with a timestep too small at n2. The ramp runs from RUN again, and the kick stays, because it turns the pass device on at once.
+
+Soft-start ramp ended too abruptly
+----------------------------------
+
+With the folded amplifier and the new pulldown the ramp from RUN started the pump 3.4 us after EN at ss_cold, 2.5 V, but the ramp there runs at 0.65 to 0.78 V/us (low resistors and MIM) and stopped within a few hundred nanoseconds at GND. VPUMP was then 0.3 to 0.4 V above its settled level, since tracking the ramp needs R_o C dV/dt of extra drop, and the reservoir could only discharge through the pump, so the output overshot to -5.236 V and a stage-1 idle tie saw 5.46 V. A resistor in series with the ramp's sink makes its last part exponential once SS falls below the sink current times that resistance. Three settings were run at ss_cold and ff_hot, 2.5 V, 50 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink bias, series resistor
+     - ss_cold peak
+     - ff_hot start-up
+   * - 4 x 0.35/1130, none
+     - -5.236 V
+     - not run
+   * - 4 x 0.35/1130, 1 x 0.35/250
+     - -5.118 V
+     - not run
+   * - 4 x 0.35/1130, 2 x 0.35/250
+     - -5.039 V
+     - 16.4 us, still drifting 6 mV in the window
+   * - 4 x 0.35/940, 2 x 0.35/200
+     - -5.147 V
+     - 14.6 us
+   * - 4 x 0.35/1130, 2 x 0.35/200 (taken)
+     - -5.070 V
+     - 15.8 us
+
+The ramp's rate follows VDD less its bias device's threshold over a res_high_po and the MIM, so it spreads from 0.38 V/us (ff_hot, 2.5 V) to 1.2 V/us (ss_cold, 3.6 V). A rate that follows VDD suits the pump, whose pass device also gives more current at a higher supply, but the spread is what leaves the start-up at ff_hot, 2.5 V near 16 us.
+
+Clock gap at the edge of the band
+---------------------------------
+
+A 0.9 us clock gap at 50 uA with 300 pF on the rail lets the output drift up by 150 mV whatever the loop does, since the pump does not transfer while the clock is stopped. With the missing-edge hold in place the clock-gap row read 148.7 mV at tt, met by 1.3 mV. The on-chip output capacitor went from 56 to 84 units (100 to 150 pF), which cuts the drift to about 130 mV.
+
+Bootstrap drive left undrawn
+----------------------------
+
+The bootstrap inverter pairs of the driver conduct together at each fall of S (MR-6). A NOR of S and the delayed phase on the pull-down gates cut the crowbar charge from 10.4 to 4.0 fC a period and the three drivers' VPUMP current by 2.2 uA in the driver bench at tt, 1.9 V, with the switch drive unchanged. The change adds four devices to each half of the driver, which the drawn pump core does not have, so its LVS would fail. It is kept out of the main line until the core is redrawn.
+
+PG slews up below 1 V/us
+------------------------
+
+The folded amplifier puts its PMOS driver (4/1) at VDD, so PG follows a step of VDD and the line step in the loop block bench fell from 184 to 37 mV at tt (241 to 46 mV at ss_cold). Its slew down is 4.7 to 8.7 V/us, but its slew up, with PG rising from its low limit, is set by the tail current into the 3.5 pF Miller capacitor: 0.67 V/us at tt, 0.34 V/us at ss_cold and 4.2 V/us at ff_hot (erroramp block bench, input stepped by 0.3 V into a pass device). About 3 uA more of tail and sink current would reach 1 V/us at ss_cold, which the efficiency budget at 3.6 V does not hold, or a slew-boost stage. A smaller Miller capacitor moves the loop's zero. The output clamp (M14, M15) stops PG 2.3 V below VDD at tt and 1.9 V at ff_hot, but not at ss_cold, 2.5 V, where PG can fall to about 0.07 V.
+
+Flying nodes kicked before the release
+--------------------------------------
+
+With the folded amplifier every tran and load-step run at tt, 3.6 V stopped 1.1 to 1.9 us after EN with a timestep too small at a driver's first inverter (pa_n of the stage-3 driver), before GO. The signals there were clean, but every flying node of all three stages had risen to +0.52 V and was still rising: before the release both bottom plates follow VPUMP through the drivers' output PMOS, which conducts only once VPUMP passes its threshold, so with VPUMP rising at about 4 V/us the plates caught up by 0.7 V within 20 ns and the 1/0.5 stage ties could not hold the top plates at GND. The kick on SS, a weaker output sink in the amplifier (stable, but the start-up then overshot to -5.21 and -5.48 V) and ngspice's step and method options each moved or kept the stop, and a 300 pF reservoir removed it in one run and not in the next. The fix limits the pass current until GO: the pass device's gate is taken from PG only once GO is up, and before that it mirrors the bias diode of the clamp (about 250 times 1 uA), so VPUMP rises at about 1 V/us whatever the amplifier does. The reservoir stays at 300 pF.

@@ -73,17 +73,17 @@ vrunb runb 0 0
 vvref vref 0 {setup['vref']}
 
 * gate swept at the working VPUMP
-xsweep vdd vpump pg run runb 0 vref nb_xsweep 0 passdev
+xsweep vdd vpump pg run runb 0 vdd vref nb_xsweep 0 passdev
 vvpump vpump 0 {vpump:.4f}
 vpg pg 0 0
 
 * the same at a low VPUMP, where the drain voltage lowers the threshold
-xlow vdd vlow pglow run runb 0 vref nb_xlow 0 passdev
+xlow vdd vlow pglow run runb 0 vdd vref nb_xlow 0 passdev
 vvlow vlow 0 {VPUMP_LOW}
 vpglow pglow 0 0
 
 * reservoir charged by a ramp with the device off
-xres vdd vres vdd run runb 0 vref nb_xres 0 passdev
+xres vdd vres vdd run runb 0 vdd vref nb_xres 0 passdev
 vres vres 0 pwl(0 1.0 0.2u 1.0 1.2u 2.0 2u 2.0)
 
 .control
@@ -119,7 +119,7 @@ vvpump vpump 0 {vpump:.4f}
     body = supplies + f"""
 * amplifier into the pass gate, held at the working gate voltage by a dc servo on inm
 xamp 0 inm pg vdd 0 erroramp
-xpass vdd vpump pg run runb 0 vref nb_xpass 0 passdev
+xpass vdd vpump pg run runb 0 vdd vref nb_xpass 0 passdev
 eservo servo 0 vol='v(pg) - {pg_operating:.4f}'
 lservo servo inm 1e12
 cservo inm ac_in 1
@@ -127,19 +127,19 @@ vac ac_in 0 dc 0 ac 1
 
 * output limits, each into a pass gate
 xlow 0 high outlow vdd 0 erroramp
-xpasslow vdd vpump outlow run runb 0 vref nb_xpasslow 0 passdev
+xpasslow vdd vpump outlow run runb 0 vdd vref nb_xpasslow 0 passdev
 vhigh high 0 0.3
 xhigh 0 low outhigh vdd 0 erroramp
-xpasshigh vdd vpump outhigh run runb 0 vref nb_xpasshigh 0 passdev
+xpasshigh vdd vpump outhigh run runb 0 vdd vref nb_xpasshigh 0 passdev
 vlow low 0 -0.3
 
 * clamp: the amplifier at its low limit and VPUMP swept, with and without the clamp;
 * the second reference sits far above the range, which takes that clamp out
 xclampamp 0 high pgc vdd 0 erroramp
-xclamp vdd vclamp pgc run runb 0 vref nb_xclamp 0 passdev
+xclamp vdd vclamp pgc run runb 0 vdd vref nb_xclamp 0 passdev
 vclamp vclamp 0 {vpump:.4f}
 xfreeamp 0 high pgf vdd 0 erroramp
-xfree vdd vfree pgf run runb 0 vfar nb_xfree 0 passdev
+xfree vdd vfree pgf run runb 0 vdd vfar nb_xfree 0 passdev
 vfree vfree vfreesrc 0
 efree vfreesrc 0 vclamp 0 1
 vfar vfar 0 3.0
@@ -175,7 +175,7 @@ wrdata amp_clamp.dat clamped free
     body = supplies + f"""
 * release: RUN rises at 1 us with FB a little above the trip point and VPUMP low
 xrelamp 0 above pgr vdd 0 erroramp
-xrel vdd vlow pgr runr runbr 0 vref nb_xrel 0 passdev
+xrel vdd vlow pgr runr runbr 0 vdd vref nb_xrel 0 passdev
 vabove above 0 0.025
 vvlow vlow 0 0.5
 vrunr runr 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -225,9 +225,9 @@ xdiv4 vref4 fb4 ss4 out4 vdd 0 0 divider
 * each FB and SS loaded by the amplifier, its output into a pass gate
 vvpump vpump 0 1.8
 xamp3 ss3 fb3 pg3 vdd 0 erroramp
-xpass3 vdd vpump pg3 vdd 0 0 vref3 nb_xpass3 0 passdev
+xpass3 vdd vpump pg3 vdd 0 0 vdd vref3 nb_xpass3 0 passdev
 xamp4 ss4 fb4 pg4 vdd 0 erroramp
-xpass4 vdd vpump pg4 vdd 0 0 vref4 nb_xpass4 0 passdev
+xpass4 vdd vpump pg4 vdd 0 0 vdd vref4 nb_xpass4 0 passdev
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ xclk clkh enh go nbias pa pb s1 s2 run runb gap VDD GND clkgen
 xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 
 * regulation
-xpass VDD vpump pg run runb gap VREF nbias GND passdev
+xpass VDD vpump pg run runb gap go VREF nbias GND passdev
 xamp ss fb pg VDD GND erroramp
 xdiv VREF fb ss VSENSE run runb GND divider
 xpd VOUT hold go vpump run runb VREF VDD GND pulldown

@@ -368,17 +368,17 @@ C {lab_pin.sym} 540 200 0 1 {name=l111 sig_type=std_logic lab=GND}
 T {1/8: mirror diode, off with RUN} 460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R32
 W=0.35
-L=1130
+L=1250
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 840 170 0 1 {name=l112 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 840 230 0 1 {name=l113 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 820 200 0 0 {name=l114 sig_type=std_logic lab=GND}
-T {4 x 0.35/1130 from RUN: about 0.55 V/us at VOUT at 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
+T {4 x 0.35/1250 from RUN: about 0.5 V/us at VOUT at tt and 2.5 V, faster with VDD as the pass device is} 780 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 200 0 0 {name=R33
 W=0.35
-L=1130
+L=1250
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 1160 230 0 1 {name=l116 sig_type=std_logic lab=rr2}
 C {lab_pin.sym} 1140 200 0 0 {name=l117 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 1480 200 0 0 {name=R34
 W=0.35
-L=1130
+L=1250
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1480 230 0 1 {name=l119 sig_type=std_logic lab=rr3}
 C {lab_pin.sym} 1460 200 0 0 {name=l120 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=R35
 W=0.35
-L=1130
+L=1250
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -30,13 +30,13 @@ C {lab_pin.sym} 180 -1000 0 0 {name=l2 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 220 -1030 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -1000 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {60/0.5 nf=12: 0.3 V at 300 uA, ss_cold 2.5 V} 140 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=110 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=165 spiceprefix=X}
 C {lab_pin.sym} 520 -1030 0 1 {name=l5 sig_type=std_logic lab=VPUMP}
 C {lab_pin.sym} 520 -970 0 1 {name=l6 sig_type=std_logic lab=GND}
-T {30x30 mf=110: 200 pF reservoir} 460 -955 0 0 0.2 0.2 {}
+T {30x30 mf=165: 300 pF reservoir, so VPUMP rises slowly enough before the release for the stage ties to hold the flying nodes while the bottom plates catch up} 460 -955 0 0 0.2 0.2 {}
 C {capa.sym} 840 -1000 0 0 {name=cw1
 m=1
-value=4p
+value=6p
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 840 -1030 0 1 {name=l7 sig_type=std_logic lab=VPUMP}
@@ -492,6 +492,7 @@ C {lab_pin.sym} 1180 170 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 200 0 1 {name=l129 sig_type=std_logic lab=VDD}
 T {2/1, ten of them with M22 to M30: 3 uA past the dead zone gives 30 uA} 1100 245 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -720 0 0 {name=p_gap lab=GAP}
+C {ipin.sym} -200 -640 0 0 {name=p_go lab=GO}
 C {opin.sym} -200 -680 0 0 {name=p_nbias lab=NBIAS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 400 0 0 {name=M19
 L=4
@@ -739,7 +740,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 790 0 1 {name=l178 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 180 820 0 0 {name=l179 sig_type=std_logic lab=gapb}
-C {lab_pin.sym} 220 850 0 1 {name=l180 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 850 0 1 {name=l180 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 220 820 0 1 {name=l181 sig_type=std_logic lab=GND}
 T {2/0.5: passes a low PG, 10k at ss_cold} 140 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 820 0 0 {name=M15
@@ -758,7 +759,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 790 0 1 {name=l182 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 500 820 0 0 {name=l183 sig_type=std_logic lab=GAP}
-C {lab_pin.sym} 540 850 0 1 {name=l184 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 540 850 0 1 {name=l184 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 540 820 0 1 {name=l185 sig_type=std_logic lab=VDD}
 T {2/0.5: passes a high PG} 460 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 820 0 0 {name=M16
@@ -818,3 +819,136 @@ C {lab_pin.sym} 1460 820 0 0 {name=l195 sig_type=std_logic lab=GAP}
 C {lab_pin.sym} 1500 850 0 1 {name=l196 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1500 820 0 1 {name=l197 sig_type=std_logic lab=GND}
 T {0.42/0.5: as the pfet} 1420 865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1020 0 0 {name=M31
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 990 0 1 {name=lM31d sig_type=std_logic lab=pmid}
+C {lab_pin.sym} 180 1020 0 0 {name=lM31g sig_type=std_logic lab=GO}
+C {lab_pin.sym} 220 1050 0 1 {name=lM31s sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 1020 0 1 {name=lM31b sig_type=std_logic lab=GND}
+T {2/0.5: joins the amplifier to the pass gate once GO is up} 140 1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1020 0 0 {name=M32
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 540 990 0 1 {name=lM32d sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 500 1020 0 0 {name=lM32g sig_type=std_logic lab=gob}
+C {lab_pin.sym} 540 1050 0 1 {name=lM32s sig_type=std_logic lab=pmid}
+C {lab_pin.sym} 540 1020 0 1 {name=lM32b sig_type=std_logic lab=VDD}
+T {2/0.5: the same for a high PG} 460 1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1020 0 0 {name=M33
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 860 990 0 1 {name=lM33d sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 820 1020 0 0 {name=lM33g sig_type=std_logic lab=gob}
+C {lab_pin.sym} 860 1050 0 1 {name=lM33s sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 860 1020 0 1 {name=lM33b sig_type=std_logic lab=GND}
+T {2/0.5: before GO the pass device mirrors pbias, about 250 times its 1 uA, so VPUMP rises at about 1 V/us and the stage ties hold the flying nodes while the bottom plates follow} 780 1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 1020 0 0 {name=M34
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 990 0 1 {name=lM34d sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1140 1020 0 0 {name=lM34g sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1180 1050 0 1 {name=lM34s sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1180 1020 0 1 {name=lM34b sig_type=std_logic lab=VDD}
+T {2/0.5: the same for a high pbias} 1100 1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 1020 0 0 {name=M35
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 990 0 1 {name=lM35d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 1020 0 0 {name=lM35g sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1500 1050 0 1 {name=lM35s sig_type=std_logic lab=gob}
+C {lab_pin.sym} 1500 1020 0 1 {name=lM35b sig_type=std_logic lab=VDD}
+T {0.84/0.5: GO inverter} 1420 1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1020 0 0 {name=M36
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 990 0 1 {name=lM36d sig_type=std_logic lab=gob}
+C {lab_pin.sym} 1780 1020 0 0 {name=lM36g sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1820 1050 0 1 {name=lM36s sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1820 1020 0 1 {name=lM36b sig_type=std_logic lab=GND}
+T {0.42/0.5: GO inverter} 1740 1065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1220 0 0 {name=M37
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1190 0 1 {name=lM37d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 1220 0 0 {name=lM37g sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 220 1250 0 1 {name=lM37s sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 220 1220 0 1 {name=lM37b sig_type=std_logic lab=VDD}
+T {1/0.5: pass gate at VDD while RUN is low, when pbias has no current} 140 1265 0 0 0.2 0.2 {}

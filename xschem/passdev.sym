@@ -27,6 +27,9 @@ B 5 -82.5 7.5 -77.5 12.5 {name=RUNB dir=in}
 L 4 -80 10 -60 10 {}
 T {RUNB} -55 4 0 0 0.2 0.2 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=GAP dir=in}
+L 4 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=GO dir=in}
+T {GO} -55 64 0 0 0.2 0.2 {}
 L 4 -80 50 -60 50 {}
 T {GAP} -55 44 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VREF dir=in}

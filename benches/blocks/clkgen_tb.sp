@@ -32,7 +32,7 @@ xdut clk en vddc nbias pa pb s1 s2 run runb miss vddc 0 clkgen
 * bias from a pass device cell on a supply of its own, gated by RUN as in the pump
 vpg pg 0 {vdd}
 vref vref 0 1.2
-xbias vdd vpump pg run runb miss vref nbias 0 passdev
+xbias vdd vpump pg run runb miss run vref nbias 0 passdev
 cmiss miss 0 20f
 
 * second generator with EN high: clock stopped low for 0.9 us from 2.045 us,
@@ -44,7 +44,7 @@ ren2 ensrc2 enin2 50
 xlsclk2 clkin2 clk2 clkb2_ls vccd vdd 0 lvlshift
 xlsen2 enin2 en2 enb2_ls vccd vdd 0 lvlshift
 xdut2 clk2 en2 vdd nbias2 pa2 pb2 s12 s22 run2 runb2 miss2 vdd 0 clkgen
-xbias2 vdd vpump pg run2 runb2 miss2 vref nbias2 0 passdev
+xbias2 vdd vpump pg run2 runb2 miss2 run2 vref nbias2 0 passdev
 cmiss2 miss2 0 20f
 crun2 run2 0 40f
 crunb2 runb2 0 50f

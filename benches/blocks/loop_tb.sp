@@ -18,7 +18,7 @@ rrun run_src run 1k
 vrunb runb_src 0 0
 rrunb runb_src runb 1k
 
-xpass vdd vpump pg run runb 0 vref nbias 0 passdev
+xpass vdd vpump pg run runb 0 vdd vref nbias 0 passdev
 vamp vdd vdd_amp 0
 xamp 0 fbamp pg vdd_amp 0 erroramp
 xdiv vref fbdiv ssdiv vout run runb 0 divider

@@ -12,10 +12,10 @@ vgate0 gate0 0 0
 * drop at 300 uA and current fully on, gate at 0 V
 vdd1 vdd1 0 {vdd}
 vrun1 run1 0 {vdd}
-x1 vdd1 pump1 gate0 run1 0 0 vref nbias1 0 passdev
+x1 vdd1 pump1 gate0 run1 0 0 run1 vref nbias1 0 passdev
 iload1 pump1 0 300u
 vdd2 vdd2 0 {vdd}
-x2 vdd2 pump2 gate0 run1 0 0 vref nbias2 0 passdev
+x2 vdd2 pump2 gate0 run1 0 0 run1 vref nbias2 0 passdev
 vpump2 pump2 0 1.9
 
 * clamp with no load: fb rises as after a lost clock, so the amplifier pulls the gate low;
@@ -23,18 +23,18 @@ vpump2 pump2 0 1.9
 vrun run 0 pwl(0 0 0.5u 0 0.51u {vdd} 35u {vdd} 35.01u 0)
 vrunb runb 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 35u 0 35.01u {vdd})
 vfb fb 0 pwl(0 -0.3 5u -0.3 10u 0.3)
-x3 vdd pump3 pg3 run runb 0 vref nbias3 0 passdev
+x3 vdd pump3 pg3 run runb 0 run vref nbias3 0 passdev
 x5 0 fb pg3 vdd 0 erroramp
 
 * gap hold: gate driven fully on, GAP high from 36 to 38 us
 vdd4 vdd4 0 {vdd}
 vgap gap4 0 pwl(0 0 36u 0 36.01u {vdd} 38u {vdd} 38.01u 0)
-x4 vdd4 pump4 gate0 run1 0 gap4 vref nbias4 0 passdev
+x4 vdd4 pump4 gate0 run1 0 gap4 run1 vref nbias4 0 passdev
 vpump4 pump4 0 1.9
 
 * supply current of the cell alone with the pass device off
 vdd6 vdd6 0 {vdd}
-x6 vdd6 pump6 vdd6 run1 0 0 vref nbias6 0 passdev
+x6 vdd6 pump6 vdd6 run1 0 0 run1 vref nbias6 0 passdev
 vpump6 pump6 0 1.9
 
 .control

@@ -3,14 +3,14 @@
 negpump is a regulated -5.0 V negative charge pump for the erase and verify rails of an embedded flash array, built at transistor level on the SKY130 PDK. It runs from a 2.5 to 3.6 V supply, delivers 0 to 50 uA into a 200 pF rail and covers -40 to 125 C. A PMOS pass device regulates the pump supply VPUMP near 1.9 V, and a three-stage cross-coupled pump with capacitively coupled gate drive multiplies it by -3 at 10 MHz. Every device is a g5v0d10v5 transistor, a cap_mim_m3_1 capacitor or a res_high_po resistor, and every pump switch sits in an isolated p-well inside a deep n-well at GND.
 
 ```
- CLK, EN (VCCD) -> lvlshift -> clkgen -> PA PB S1 S2 -> driver x3 -> stage1 -> stage2 -> stage3 -> VOUT (100 pF on chip, 200 pF rail)
-                                 ^ GO                       | VPUMP feeds drivers and bottom plates
- VDD -> passdev -> VPUMP (200 pF, clamp 2.3 V) -------------+
+ CLK, EN (VCCD) -> lvlshift -> clkgen -> PA PB S1 S2 -> driver x3 -> stage1 -> stage2 -> stage3 -> VOUT (150 pF on chip, 200 pF rail)
+                                 ^ GO     | GAP              | VPUMP feeds drivers and bottom plates
+ VDD -> passdev -> VPUMP (200 pF, clamp 2.2 V) -------------+
           ^ PG                                        pulldown: holds VOUT and every stage node at GND
- erroramp <- FB <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP is up, then gives GO
+ erroramp <- FB, SS <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP passes 1.8 V (against VREF), then latches GO
 ```
 
-RUN is EN and a clock edge seen within about a microsecond. While RUN is low the pass device is off, VPUMP is discharged, J (the soft-start node, 29 pF) is held at GND, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes about 1.8 V (1.5 V at 125 C) the pulldown lets go of the rail and raises GO, and only then do the phases start. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND. A 0.4 pF MIM across the divider's lower leg puts the loop's phase lead at its crossover, and the two-stage amplifier has no other network than the resistor in series with its Miller capacitor.
+RUN is EN and a clock edge seen within about 1.5 us. While RUN is low the pass device is off, VPUMP is discharged, the soft-start reference SS (the amplifier's other input, 2.6 pF) follows FB, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, SS is kicked about 80 mV below FB and then ramps towards GND at a constant current, ending in an exponential, so the target moves at 0.4 to 1.2 V/us and slows down before it arrives. VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes 1.8 V, compared with VREF, the pulldown lets go of the rail and latches GO, and only then do the phases start. About 200 ns after a missing clock edge GAP holds the pass device's gate at VDD until the next edge, so a clock gap does not wind the loop up. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND. The amplifier is folded so that its Miller-wrapped output driver is a PMOS at VDD and PG follows a step on VDD. A 0.4 pF MIM across the divider's lower leg puts the loop's phase lead at its crossover.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating modes, the departures from the reference design, every figure against its limit and the main curves.
 

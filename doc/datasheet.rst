@@ -10,13 +10,13 @@ Block diagram
 
    CLK, EN (VCCD) -> lvlshift -> clkgen -> PA PB S1 S2 -> driver x3 -> stage 1 -> stage 2 -> stage 3 -> VOUT
                                    ^ GO                      | VPUMP supplies drivers and bottom plates
-   VDD -> passdev -> VPUMP (200 pF, clamp) -------------------+
+   VDD -> passdev -> VPUMP (300 pF, clamp) -------------------+
             ^ PG                                      pulldown: holds VOUT and the stage nodes at GND
    erroramp <- FB, SS <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP passes 1.8 V, then GO
       soft start: SS ramps from FB's level to GND from RUN
    clkgen: GAP after about 200 ns without a clock edge holds the pass device's gate at VDD
 
-The error amplifier compares the divider tap FB with SS, the soft-start reference, which rests at GND in regulation. FB sits at 0 V when VOUT is -5.0 V, since J, one unit below VREF, settles at 1.0 V and VOUT is then -25/5 of J. The amplifier's input pair is folded so that its output driver is a PMOS at VDD, and it drives the gate of the pass device, which feeds VPUMP and its 200 pF reservoir, so a step on VDD moves the gate with it. The clock generator makes two complementary bottom-plate phases (PA, PB) with a gap between them and two switch phases (S1, S2) inside them, so that a transfer switch conducts only while its flying capacitor is pulled down.
+The error amplifier compares the divider tap FB with SS, the soft-start reference, which rests at GND in regulation. FB sits at 0 V when VOUT is -5.0 V, since J, one unit below VREF, settles at 1.0 V and VOUT is then -25/5 of J. The amplifier's input pair is folded so that its output driver is a PMOS at VDD, and it drives the gate of the pass device, which feeds VPUMP and its 300 pF reservoir, so a step on VDD moves the gate with it. Until GO the pass device instead mirrors a 1 uA bias, so VPUMP rises at about 1 V/us while the bottom plates precharge. The clock generator makes two complementary bottom-plate phases (PA, PB) with a gap between them and two switch phases (S1, S2) inside them, so that a transfer switch conducts only while its flying capacitor is pulled down.
 
 Pins
 ----
@@ -111,68 +111,74 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - Run
    * - Output voltage, 50 uA
      - -5.15 to -4.85 V
-     - -4.999 V
-     - -4.994 V (ss_cold, 2.5 V)
+     - -4.994 V
+     - -4.990 V (ss_cold, 2.5 V)
      - schematic
      - signoff run
    * - Output voltage, 50 uA
      - -5.15 to -4.85 V
-     - -4.998 V
+     - -4.991 V
      - 
      - extracted
      - make tran-extracted
    * - Output error, 0 to 50 uA, 2.5 to 3.6 V
      - 150 mV
-     - 0.5 mV
-     - 38.8 mV (ff_hot, 2.5 V, no load)
+     - 6.2 mV
+     - 13.0 mV (tt, 2.5 V, no load)
      - schematic
      - signoff run
    * - Offset of amplifier and divider, 40 samples
      - 150 mV
      - 
-     - 29.0 mV (sample 17)
+     - 28.0 mV (sample 20)
      - schematic
      - signoff run
    * - Error and offset together (goal)
      - 150 mV
      - 
-     - 67.8 mV
+     - 41.0 mV
      - schematic
      - signoff run
    * - Trip point without mismatch (own budget)
      - 30 mV
-     - 5.1 mV
-     - 7.1 mV (ff_hot)
+     - 2.9 mV
+     - 3.4 mV (ff_hot)
      - schematic
      - signoff run
    * - Ripple, 50 uA
      - 25 mV, stretch 10 mV
-     - 5.0 mV
-     - 9.2 mV (ff_hot, 2.5 V)
+     - 5.1 mV
+     - 13.5 mV (ff_hot, 2.5 V)
      - schematic
      - signoff run
    * - Ripple, 50 uA
      - 25 mV
-     - 4.5 mV
+     - 4.2 mV
      - 
      - extracted
      - make tran-extracted
    * - Start-up to 2 %, 50 uA
      - 20 us
-     - 9.7 us
-     - 13.7 us (tt, 2.5 V)
+     - 9.8 us
+     - 16.5 us (ff_hot, 2.5 V)
+     - schematic
+     - signoff run
+   * - Most negative output in a start-up, 0 and 50 uA, 2.5 to 3.6 V
+     - -5.15 V
+     - -5.003 V
+     - -5.062 V (ss_cold, 2.5 V, no load)
      - schematic
      - signoff run
    * - Start-up to 2 %, 50 uA
      - 20 us
-     - 9.7 us
+     - 9.3 us
      - 
      - extracted
      - make tran-extracted
    * - Load-step undershoot, 5 to 50 uA
      - 300 mV
-     - 40.1 mV (3.6 V)
-     - 133.7 mV (tt, 2.5 V)
+     - 52.5 mV (3.6 V)
+     - 81.3 mV (tt, 2.5 V)
      - schematic
      - signoff run
    * - Load-step recovery into 150 mV
@@ -181,71 +187,107 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - 0 us
      - schematic
      - signoff run
+   * - Line step, 0.3 V in 1 us and back, 50 uA
+     - 150 mV
+     - 22.9 mV (3.3 to 3.6 V)
+     - 26.7 mV (ss_cold, 2.5 to 2.8 V)
+     - schematic
+     - signoff run
+   * - Clock gap of 0.9 us with EN high, 50 uA
+     - 150 mV
+     - 128.2 mV
+     - 141.5 mV (ss_cold)
+     - schematic
+     - signoff run
    * - Loop phase margin, 0 and 50 uA
      - at least 45 deg
-     - 90.1 deg at 282 kHz, 85.1 deg at 460 kHz
-     - 79.7 deg (ss_cold, 50 uA)
+     - 80.8 deg at 227 kHz, 77.2 deg at 287 kHz
+     - 69.8 deg (ss_cold, 50 uA)
      - schematic
      - signoff run
    * - Efficiency, 50 uA, 2.5 to 3.6 V
      - at least 20 %
-     - 23.0 %
-     - 20.2 % (ff_hot, 3.6 V)
+     - 23.3 %
+     - 20.55 % (ff_hot, 3.6 V)
      - schematic
      - signoff run
    * - Efficiency, 50 uA, 2.5 V (stretch)
      - at least 35 %
-     - 31.7 %
+     - 32.2 %
      - 
      - schematic
      - signoff run
    * - Efficiency, 50 uA
      - at least 20 %
-     - 21.7 %
+     - 21.9 %
      - 
      - extracted
      - make tran-extracted
    * - Supply current, no load, 3.3 V
      - 250 uA
-     - 170.0 uA
+     - 166.0 uA
      - 
      - schematic
      - signoff run
    * - Gate voltage, 3.6 V, -40 and 125 C
      - 5.5 V
-     - 5.11 V
-     - 5.14 V (ss_cold, 125 C)
+     - 5.09 V
+     - 5.15 V (ss_cold, 125 C)
+     - schematic
+     - signoff run
+   * - Gate voltage in every mode: start-up and disable at 2.5 and 3.6 V, line step, clock gap
+     - 5.5 V
+     - 5.09 V
+     - 5.26 V (ss_cold, clock gap)
      - schematic
      - signoff run
    * - Drain and junction voltage, 3.6 V, -40 and 125 C
      - 10.5 V
-     - 8.65 V
-     - 8.65 V (ss_cold, 125 C)
+     - 8.60 V
+     - 8.66 V (ss_cold, 125 C)
+     - schematic
+     - signoff run
+   * - Drain and junction voltage in every mode
+     - 10.5 V
+     - 8.30 V
+     - 8.62 V (ss_cold, 3.6 V, no load)
      - schematic
      - signoff run
    * - p-well and deep n-well reverse voltage, 3.6 V
      - 10.5 V
      - 5.11 V
-     - 5.15 V (ss_cold, 125 C)
+     - 5.17 V (ss_cold, 125 C)
+     - schematic
+     - signoff run
+   * - p-well and deep n-well reverse voltage in every mode
+     - 10.5 V
+     - 5.11 V
+     - 5.23 V (ss_cold, clock gap)
      - schematic
      - signoff run
    * - Junction forward bias
      - 0.2 V
      - 0.72 V
-     - 0.84 V (ff_hot, -40 C, 3.6 V)
+     - 0.89 V (ff_hot, -40 C, 3.6 V)
      - schematic
      - signoff run
    * - Junction forward bias, 3.3 V
      - 0.2 V
-     - 0.72 V
+     - 0.75 V
      - 
      - extracted
      - make tran-extracted
    * - Model against transistors, 50 uA
      - 50 mV
-     - 3.6 mV
-     - 0.7 mV at ss_cold
+     - 3.4 mV
+     - 0.8 mV at ss_cold
      - model and schematic
+     - signoff run
+   * - Model alone, 50 uA
+     - -5.15 to -4.85 V
+     - -4.990 V
+     - -5.015 V (ff_hot)
+     - model
      - signoff run
    * - Output over 2 ms of random EN, 3.3 V, 50 uA
      - 
@@ -255,7 +297,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - make model-records
    * - Output over a VDD ramp from 2.5 to 3.6 V
      - 150 mV
-     - 23.4 mV from -5.0 V at most
+     - 40.6 mV from -5.0 V at most
      - 
      - model
      - make model-records
@@ -272,7 +314,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - flow
      - signoff run
 
-The junction forward bias is the one figure missed. It stays within 0.10 V in regulation but reaches 0.55 to 0.84 V at the release of the pump, in the first large transfers near 5 us and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
+The junction forward bias is the one figure missed. It stays within 0.10 V in regulation but reaches 0.56 to 0.89 V at the release of the pump, in the first large transfers and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +340,7 @@ The junction forward bias is the one figure missed. It stays within 0.10 V in re
 
 From the release until VOUT passes about -4 V the pump draws close to 1 mA, because the drivers need VPUMP of at least about 1.5 V to switch while the output starts at 0 V, so the start-up does not stay within 0.2 V with the present drivers and well selects. The design failures log gives the analysis and the attempts.
 
-At 2.5 V the start-up overshoots to about -5.25 V (tt) and -5.36 V (ss_cold) before it settles, and during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold, above the 5.5 V rating, while the rating row at 3.6 V is met.
+The soft-start ramp keeps every start-up inside -5.15 V (at most -5.062 V, ss_cold, 2.5 V, no load), so the stage-1 idle ties see at most 5.24 V gate to drain in the tran bench at 2.5 V. The clock gap has the least room of the new rows: the output drifts by the load current over 350 pF while the clock is stopped, 141.5 mV at ss_cold against 150 mV. The clock-loss run outside CI is open (see the README and the pending list).
 
 Typical performance
 -------------------
@@ -324,9 +366,9 @@ The plots are made by ``make plots`` from runs of the tran, loadstep and loop be
 Real-number model
 -----------------
 
-model/negpump.sv models the pump and its loop, stepped at each clock half period: VPUMP from the pass current and the reservoir, VOUT from -3 VPUMP through the pump's output resistance into the output capacitance and the rail, the amplifier as gain, zero, poles, offset and output limits, the soft start, the pulldown's release and RUN from EN and the clock. The ``model`` bench characterises the blocks at its own corner (pass-device current against gate voltage, pump gain and output resistance at a held VPUMP, amplifier gain and bandwidth, divider ratio, overhead current), writes the parameters, runs the model in Icarus and the transistor transient at 50 uA, and prints the difference of their outputs in the tran bench's window.
+model/negpump.sv models the pump and its loop, stepped at each clock half period: VPUMP from the pass current and the reservoir, VOUT from -3 VPUMP through the pump's output resistance into the output capacitance and the rail, the amplifier as gain, zero, poles, offset and output limits, the soft-start ramp of SS with its kick, the pulldown's release and RUN from EN and the clock. It leaves out the missing-edge hold of the pass device and the pass current's limit before GO, so it is not used for clock gaps or for the first microseconds of a start-up. The ``model`` bench characterises the blocks at its own corner (pass-device current against gate voltage, pump gain and output resistance at a held VPUMP, amplifier gain and bandwidth, divider ratio, soft-start rate and kick, overhead current), writes the parameters, runs the model in Icarus and the transistor transient at 50 uA, and prints the difference of their outputs in the tran bench's window.
 
-``make model-records`` runs two records too long for transistors on the model with its default (typical) parameters. Over 2 ms of EN toggled at random intervals from seed 7 at 3.3 V and 50 uA, 33 of the 42 enabled stretches reached the 150 mV band, each within 12.40 to 12.85 us (the other nine were shorter than that), VPUMP stayed below 1.82 V and VOUT between -4.990 V and +12.2 mV. With VDD ramped from 2.5 to 3.6 V over 1 ms, VOUT stayed between -4.991 and -4.977 V, at most 23.4 mV from -5.0 V.
+``make model-records`` runs two records too long for transistors on the model with its default (typical) parameters. Over 2 ms of EN toggled at random intervals from seed 7 at 3.3 V and 50 uA, 30 of the 42 enabled stretches reached the 150 mV band, each within 16.4 to 16.5 us (the other twelve were shorter than that), VPUMP stayed below 1.87 V and VOUT between -4.990 V and +12.2 mV. The model's default ramp (0.095 V/us at SS) is slower than the one characterised at tt, 3.3 V, so these stretches are longer than the transistors' start-up. With VDD ramped from 2.5 to 3.6 V over 1 ms, VOUT stayed between -4.991 and -4.959 V, at most 40.6 mV from -5.0 V.
 
 Control logic
 -------------

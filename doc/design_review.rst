@@ -231,3 +231,93 @@ Findings of the work on the corners, the loop and the drawn pump core, each with
      - serious
      - open; eight attempts, among them a one-sided release, a stage-referred hold, a gate refresh through the disable, a disable with the bottom plates low and start-up coupling of the output-side wells, did not move the row; the start-up transfers draw close to 1 mA, and make wells shows the forward bias passing 0.2 V at about 150 uA (doc/failures.rst)
      - row junctions_reversed: 0.84 V at worst (ff_hot, -40 C, 3.6 V), 0.09 to 0.10 V in regulation; listed
+
+Review of the corners, the drawn core and the model
+---------------------------------------------------
+
+The circuit of the previous section was read as netlists and run at cases that no bench covered then: steps on VDD, a clock gap shorter than the clock-loss timer, the 2.5 V start-up, clocks of 9 and 11 MHz, and the drawn core in every bench. Each finding names the fix and the run that covers it. *signoff run* figures are from the whole run of a fresh clone whose time the README gives; *block bench* figures from the cell's own bench in benches/blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - MR-1
+     - Efficiency at 3.6 V is 20.2 % on the schematic and 18.9 % on the extracted core: the overhead is about 196 of the 197 uA that 20 % allows.
+     - serious
+     - open; half-width switches and inverters, bottom-plate charge sharing and a redrawn core are the next work. This change lowers the overhead a little (amplifier 2.2 to 2.5 uA less, the pulldown's comparator off once GO is up)
+     - row efficiency: 20.55 % at worst (ff_hot, 3.6 V), was 20.22 %; 21.9 % on the extracted core at tt, 3.3 V
+   * - MR-2
+     - A 0.3 V step on VDD moves VOUT by 140 to 200 mV, because PG is referred to GND.
+     - serious
+     - the amplifier's input pair is folded so that its Miller-wrapped output driver is a PMOS at VDD
+     - row line_step: 26.7 mV at worst (ss_cold), 22.9 mV at tt, 19.9 mV at ff_hot; loop block bench: 37 to 46 mV (was 184 to 241 mV)
+   * - MR-3
+     - The 2.5 V start-up overshoots to -5.25 V (tt) and -5.36 V (ss_cold), and a stage-1 idle tie sees 5.58 V.
+     - serious
+     - the soft start ramps SS, the amplifier's reference, from just below FB to GND at a constant current and ends in an exponential of about 1.5 us (doc/failures.rst)
+     - rows startup_peak and rating_all_modes: most negative start-up output -5.062 V (ss_cold, 2.5 V, no load), was -5.36 V; gate voltage in every mode 5.26 V at most
+   * - MR-4
+     - The pulldown releases the pump on an NMOS threshold, 1.2 to 1.7 V over the corners.
+     - serious
+     - a two-thirds tap of VPUMP compared with VREF, GO latched until RUN falls, the comparator and its tap off once GO is up
+     - pulldown block bench: release at 1.817, 1.815 and 1.820 V at tt, ss_cold and ff_hot (0.8 to 1.1 % above 1.8 V), no current from VPUMP once released
+   * - MR-5
+     - HOLD is held to VOUT only through about 1.1 MOhm once GO is up, and runs beside the switch-gate tracks in the drawn core.
+     - moderate
+     - a 1 pF MIM from HOLD to VOUT and an NMOS that empties HOLD to VOUT when GO rises; the shield in the layout comes with the redrawn core
+     - pulldown block bench: HOLD within 80 to 89 mV of VOUT under a 50 fF kick at 10 MHz; tran prints HOLD's lift in the window
+   * - MR-6
+     - The drivers' bootstrap inverter pairs conduct together at each fall of S.
+     - minor
+     - designed (a NOR of S and the delayed phase on the pull-downs: crowbar charge 10.4 to 4.0 fC a period) but not in the circuit, because the drawn core does not have it; listed
+     - driver block bench at 1.9 V with the change
+   * - MR-7
+     - The load step falls on the 2.5 V start-up tail, the disable lasts 1.5 us with the ratings printed regardless, and the window has no drift check.
+     - moderate
+     - the load step comes at 22 us, the line step and the clock gap at 20 us, each after a 1 us drift check; tran runs the disable to 24 us and prints the device figures only if VOUT is then above -0.3 V, and withholds its window figures when they drift by more than 15 mV
+     - every bench's drift_mv in the signoff run
+   * - MR-8
+     - Copies made with m= share one mismatch draw; stress.py passes an NMOS in a p-well with no diode; loop_margin.py ignores a re-crossing of unit gain; the stress tests pick a worst in both orders only for gate_v.
+     - moderate
+     - repeated instances in the amplifier and the clamp; stress.py raises on such an NMOS; loop_margin.py fails on a re-crossing; tests for drain_v, dnw_v and forward_v in both orders and for a re-crossing
+     - tests/test_stress.py, tests/test_loop_margin.py
+   * - MR-9
+     - No planted circuit fault moves a figure of the model.
+     - moderate
+     - row model_vout on the model's own output at 50 uA at every corner; the divider fault (R2 one unit short) is aimed at it
+     - fault divider_short: model_vout caught in the signoff run (the model at -4.791 V at tt, -4.789 V at ss_cold and -4.849 V at ff_hot)
+   * - MR-10
+     - The pump-core bench drives the phases from ideal sources.
+     - minor
+     - open; comes with the redrawn core
+     - signoff/pumpcore.toml
+   * - RV-1
+     - An NMOS output driver referred to GND holds PG still while VDD moves.
+     - serious
+     - folded input pair, PMOS driver at VDD (MR-2); its slew up is 0.34 to 0.67 V/us at ss_cold and tt against the 1 V/us asked (listed)
+     - rows line_step and loop_phase_margin: loop margin 69.8 deg at worst (ss_cold, 50 uA), crossover 194 to 291 kHz
+   * - RV-2
+     - An RC soft start of 3 us asks more of VPUMP at ss_cold and 2.5 V than the pass device gives.
+     - serious
+     - linear ramp of SS (MR-3); it spreads from 0.38 to 1.2 V/us at the output over the corners and supplies, since its current follows VDD over a res_high_po
+     - rows startup and startup_peak: start-up 16.5 us at worst (ff_hot, 2.5 V), most negative output -5.062 V
+   * - RV-3
+     - A clock gap shorter than the timer winds the loop up, kicks HOLD and drives a gate to 5.8 V; at ss_cold the timer ends RUN inside a 0.9 us gap.
+     - serious
+     - a missing-edge detector raises GAP about 200 ns after the last edge and holds the pass device's gate at VDD until the next edge, without forcing the amplifier's output; the clock-loss timer is drained only while GAP is up, so RUN falls 1.4 to 2.7 us after the last edge; GO latched; 150 pF on chip
+     - rows clock_gap and rating_clock_gap: 141.5 mV at worst (ss_cold), gate voltage 5.26 V; clkgen block bench: GAP after 183 to 231 ns at five corners, RUN high through a 0.9 us gap at each
+   * - RV-4
+     - The overhead budget of 130 uA was not reachable as itemised.
+     - moderate
+     - budget rebuilt in the plan; the work comes with MR-1
+     - efficiency row
+   * - RV-5
+     - The select pair's dead band, not a shared rail, is the cause of the forward bias.
+     - serious
+     - open; the ride MIMs come with the redrawn core
+     - row junctions_reversed: 0.89 V at worst (ff_hot, -40 C, 3.6 V)

@@ -211,3 +211,18 @@ Flying nodes kicked before the release
 --------------------------------------
 
 With the folded amplifier every tran and load-step run at tt, 3.6 V stopped 1.1 to 1.9 us after EN with a timestep too small at a driver's first inverter (pa_n of the stage-3 driver), before GO. The signals there were clean, but every flying node of all three stages had risen to +0.52 V and was still rising: before the release both bottom plates follow VPUMP through the drivers' output PMOS, which conducts only once VPUMP passes its threshold, so with VPUMP rising at about 4 V/us the plates caught up by 0.7 V within 20 ns and the 1/0.5 stage ties could not hold the top plates at GND. The kick on SS, a weaker output sink in the amplifier (stable, but the start-up then overshot to -5.21 and -5.48 V) and ngspice's step and method options each moved or kept the stop, and a 300 pF reservoir removed it in one run and not in the next. The fix limits the pass current until GO: the pass device's gate is taken from PG only once GO is up, and before that it mirrors the bias diode of the clamp (about 250 times 1 uA), so VPUMP rises at about 1 V/us whatever the amplifier does. The reservoir stays at 300 pF.
+
+Clock loss after the gap hold
+-----------------------------
+
+``make clockloss`` (clock stopped 5 us with EN high, tt, 3.6 V, no load) ran cleanly on the previous circuit. With the gap hold, the folded amplifier and the precharge mirror it does not. At -40 C the run stops 2.0 us after EN, just after the release, with a timestep too small at the stage-1 driver's first inverter while VPUMP rises to 2.26 V and the first transfers drive n1 to -1.5 V; the tran bench at the same point in the signoff run passes. At 125 C RUN falls 2.04 us after the last edge, and at that moment the node between the two NMOS of PB's pull-down in the clock generator (kb2), which floats while GO is low, is kicked to 6.05 V with PB and its predriver 0.13 and 0.29 V above VDD: 6.14 V across the oxide of the NMOS below it. After the clock's return the output overshoots to -5.485 V. Neither is analysed yet; both are listed.
+
+Start-up figure from a stopped run
+----------------------------------
+
+A tran run that stopped with a timestep too small at 2.08 us still printed startup_us = 1.08, because the settling search found the last point of the short record outside the band. The start-up time and the most negative output are now printed only when the run reached its regulation window and the window does not drift.
+
+Pass-device fault no longer caught
+----------------------------------
+
+With the precharge mirror and the drift check in tran, the planted pass device of W=6 for 60 no longer fails the function row. At tt and ff_hot the output still drifts by 63 and 29 mV through the window, so tran withholds its figures, and at ss_cold the run stops at 20.05 us with a timestep too small at n1; sign-off counts neither as a row gone from pass to fail. The fault stays in the configuration and is listed as a miss. A second circuit fault was added: the amplifier's input device M1 drawn with L=8 where 10 was meant, which moves the DC trip point by 124.6 mV at tt and fails the trip-point row.

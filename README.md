@@ -5,7 +5,7 @@ negpump is a regulated -5.0 V negative charge pump for the erase and verify rail
 ```
  CLK, EN (VCCD) -> lvlshift -> clkgen -> PA PB S1 S2 -> driver x3 -> stage1 -> stage2 -> stage3 -> VOUT (150 pF on chip, 200 pF rail)
                                  ^ GO     | GAP              | VPUMP feeds drivers and bottom plates
- VDD -> passdev -> VPUMP (200 pF, clamp 2.2 V) -------------+
+ VDD -> passdev -> VPUMP (300 pF, clamp 2.2 V) -------------+
           ^ PG                                        pulldown: holds VOUT and every stage node at GND
  erroramp <- FB, SS <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP passes 1.8 V (against VREF), then latches GO
 ```
@@ -18,38 +18,44 @@ The control logic (rtl/negpump_ctrl.sv, 1.8 V, sky130hd) synchronises an enable 
 
 ## Results
 
-Figures marked *schematic* come from the whole signoff run of `make check` on 8 cores (leaf cells netlisted from xschem, estimated wire loads); figures marked *extracted* from `make tran-extracted`, the tran bench at tt, 3.3 V, 50 uA on the drawn pump core extracted by Magic with its p-well diodes put back. The typical value is at tt, 3.3 V, 27 C and 50 uA unless the row names another point. The worst is over every point that the row names at tt, ss_cold (ss, 2.5 V, -40 C, low resistors and MIM) and ff_hot (ff, 3.6 V, 125 C, high resistors and MIM).
+Figures marked *schematic* come from the whole signoff run of `.ci/run` in a fresh clone on 8 cores (leaf cells netlisted from xschem, estimated wire loads); figures marked *extracted* from `make tran-extracted`, the tran bench at tt, 3.3 V, 50 uA on the drawn pump core extracted by Magic with its p-well diodes put back. The typical value is at tt, 3.3 V, 27 C and 50 uA unless the row names another point. The worst is over every point that the row names at tt, ss_cold (ss, 2.5 V, -40 C, low resistors and MIM) and ff_hot (ff, 3.6 V, 125 C, high resistors and MIM).
 
 | Figure | Limit | tt, schematic | tt, extracted | Worst, schematic, where | Status |
 |---|---|---|---|---|---|
-| Output voltage, 50 uA | -5.15 to -4.85 V | -4.999 V | -4.998 V | -4.994 V, ss_cold 2.5 V | met |
-| Output error, 0 to 50 uA, 2.5 to 3.6 V | 150 mV | 0.5 mV | 1.8 mV | 38.8 mV, ff_hot 2.5 V no load | met |
-| Offset of amplifier and divider, 40 samples | 150 mV | | | 29.0 mV, sample 17 | met |
-| Output error and offset together (goal) | 150 mV | | | 67.8 mV | met |
-| Ripple, 50 uA | 25 mV (stretch 10 mV) | 5.0 mV | 4.5 mV | 9.2 mV, ff_hot 2.5 V | met, stretch met |
-| Start-up to 2 %, 50 uA | 20 us | 9.7 us | 9.7 us | 13.7 us, tt 2.5 V | met |
-| Load-step undershoot, 5 to 50 uA | 300 mV | 40.1 mV (3.6 V) | | 133.7 mV, tt 2.5 V | met |
+| Output voltage, 50 uA | -5.15 to -4.85 V | -4.994 V | -4.991 V | -4.990 V, ss_cold 2.5 V | met |
+| Output error, 0 to 50 uA, 2.5 to 3.6 V | 150 mV | 6.2 mV | 8.6 mV | 13.0 mV, tt 2.5 V no load | met |
+| Offset of amplifier and divider, 40 samples | 150 mV | | | 28.0 mV, sample 20 | met |
+| Output error and offset together (goal) | 150 mV | | | 41.0 mV | met |
+| Ripple, 50 uA | 25 mV (stretch 10 mV) | 5.1 mV | 4.2 mV | 13.5 mV, ff_hot 2.5 V | met, stretch missed |
+| Start-up to 2 %, 50 uA | 20 us | 9.8 us | 9.3 us | 16.5 us, ff_hot 2.5 V | met |
+| Most negative output in a start-up, 0 and 50 uA, 2.5 to 3.6 V | -5.15 V | -5.003 V | | -5.062 V, ss_cold 2.5 V no load | met |
+| Load-step undershoot, 5 to 50 uA | 300 mV | 52.5 mV (3.6 V) | | 81.3 mV, tt 2.5 V | met |
 | Load-step recovery | 10 us | 0 us (3.6 V) | | 0 us | met |
-| Loop phase margin, 0 and 50 uA | 45 deg | 90.1 / 85.1 deg | | 79.7 deg, ss_cold 50 uA | met |
-| Efficiency, 50 uA | 20 % (stretch 35 % at 2.5 V) | 23.0 % | 21.7 % | 20.2 %, ff_hot 3.6 V; 31.7 % at tt 2.5 V | met, stretch missed |
-| Supply current, no load, 3.3 V | 250 uA | 170.0 uA | | | met |
-| Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.11 V (3.6 V) | 5.24 V (3.3 V) | 5.14 V, ss_cold 125 C | met |
-| Drain and junction voltage | 10.5 V | 8.65 V (3.6 V) | 8.54 V (3.3 V) | 8.65 V, ss_cold 125 C | met |
-| p-well and deep n-well reverse voltage | 10.5 V | 5.11 V (3.6 V) | 5.27 V (3.3 V) | 5.15 V, ss_cold 125 C | met |
-| Junction forward bias | 0.2 V | 0.72 V | 0.72 V | 0.84 V, ff_hot -40 C 3.6 V | missed |
-| Model against transistors, 50 uA | 50 mV | 3.6 mV (model -5.003 V, transistors -4.999 V) | | 3.6 mV, tt (0.7 mV at ss_cold) | met |
+| Line step, 0.3 V in 1 us and back, 50 uA | 150 mV | 22.9 mV | | 26.7 mV, ss_cold | met |
+| Clock gap of 0.9 us, 50 uA | 150 mV | 128.2 mV | | 141.5 mV, ss_cold | met |
+| Loop phase margin, 0 and 50 uA | 45 deg | 80.8 / 77.2 deg | | 69.8 deg, ss_cold 50 uA | met |
+| Efficiency, 50 uA | 20 % (stretch 35 % at 2.5 V) | 23.3 % | 21.9 % | 20.55 %, ff_hot 3.6 V; 32.2 % at tt 2.5 V | met, stretch missed |
+| Supply current, no load, 3.3 V | 250 uA | 166.0 uA | | | met |
+| Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.09 V (3.6 V) | | 5.15 V, ss_cold 125 C | met |
+| Drain and junction voltage, 3.6 V | 10.5 V | 8.60 V (3.6 V) | | 8.66 V, ss_cold 125 C | met |
+| p-well and deep n-well reverse voltage, 3.6 V | 10.5 V | 5.11 V (3.6 V) | | 5.17 V, ss_cold 125 C | met |
+| Gate voltage in every mode: start-up, disable, line step, clock gap, 2.5 and 3.6 V | 5.5 V | 5.09 V | 5.10 V | 5.26 V, ss_cold clock gap | met |
+| Drain and p-well voltage in every mode | 10.5 V | 8.30 / 5.11 V | | 8.62 / 5.23 V, ss_cold | met |
+| Junction forward bias | 0.2 V | 0.72 V | 0.75 V | 0.89 V, ff_hot -40 C 3.6 V | missed |
+| Model against transistors, 50 uA | 50 mV | 3.4 mV (model -4.990 V, transistors -4.994 V) | | 3.4 mV, tt (0.8 mV at ss_cold) | met |
+| Model alone, 50 uA | -5.15 to -4.85 V | -4.990 V | | -5.015 V, ff_hot | met |
 | Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Control logic: setup and hold slack, route violations | 0 ns, 0 ns, 0 | 19.1 ns, 0.12 ns, 0 | | | met |
 
-The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is 5.1 mV at tt and 7.1 mV at worst (ff_hot) against its 30 mV budget. signoff/pending lists what is open, doc/failures.rst gives the causes found, doc/corners.rst the runs beyond the three corners, and doc/datasheet.rst the full table with the plots.
+The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is 2.9 mV at tt and 3.4 mV at worst (ff_hot) against its 30 mV budget. signoff/pending lists what is open, doc/failures.rst gives the causes found, doc/corners.rst the runs beyond the three corners, and doc/datasheet.rst the full table with the plots.
 
-The one row missed is the junction forward bias, 0.09 V in regulation but 0.55 to 0.84 V at three moments: the release of the pump, the first large transfers near 5 us, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. At 2.5 V the start-up still overshoots to about -5.25 V (tt) and -5.36 V (ss_cold, 50 uA) before it settles, 1.5 to 4 us after the peak; during that overshoot a stage-1 idle tie sees 5.58 V gate to drain at ss_cold (listed; the rating row at 3.6 V is met).
+The one row missed is the junction forward bias, at most 0.10 V in regulation but 0.56 to 0.89 V at three moments: the release of the pump, the first large transfers, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. The clock gap is the row with the least room (8.5 mV at ss_cold), since the output drifts by the load current over 350 pF while the clock is stopped; the efficiency at 3.6 V is met by 0.55 %.
 
-The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core. With the core's wells brought out as ports, sign-off can simulate the extraction, but that run missed the efficiency row at 3.6 V (18.92 % at tt), so it is not on the main line (listed, with the figures in the failures log).
+The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core. With the core's wells brought out as ports, sign-off can simulate the extraction, but that run missed the efficiency row at 3.6 V (18.92 % at tt) on the previous circuit, so it is not on the main line (listed, with the figures in the failures log).
 
-The clock-loss run (`make clockloss`, tt, 3.6 V, no load) brings the output back without overshoot: at most -4.995 V at -40 C and -5.011 V at 125 C after the clock's return.
+The clock-loss run outside CI (`make clockloss`, clock stopped 5 us at tt, 3.6 V, no load) no longer comes back cleanly: at -40 C the run stops 2 us after EN, just after the release, with a timestep too small at a driver's first inverter while VPUMP rises to 2.26 V, and at 125 C the return overshoots to -5.485 V and an internal node of the clock generator's phase stack (kb2, left floating while GO is low) is kicked to 6.05 V, a gate voltage of 6.14 V, as RUN falls. Both are listed and not yet analysed. The 0.9 us clock gap, which the clock-gap row covers, is met at every corner.
 
-In a fresh clone `.ci/run` passed (SIGNOFF PASS for the pump core, SIGNOFF OPEN for negpump) with `make check` taking 3,359 s on 8 cores: 2,709 s for negpump's rows and 418 s for its three planted faults (all caught), after the pump core's own run, with other simulations sharing the machine. The longest single bench was the loop bench at ss_cold with no load (677 s); the longest tran ran 560 s of analysis (tt, -40 C, 3.6 V, no load), above the 5 minutes planned for a typical run because the cold runs take twice the Newton iterations of the warm ones.
+In a fresh clone with an empty HOME, `.ci/run` on the commit before the last fault change took 2,492 s for `make check` on 8 cores, with `make corners`, `make clockloss`, `make model-records` and `make tran-extracted` sharing the machine. The pump core's own sign-off passed (SIGNOFF PASS). For negpump the spec rows took 1,838 s (34 of 35 met, junctions_reversed open) and the planted faults 554 s, and that run failed on the faults: the divider fault and the logic fault were caught, but the pass-device fault was not (listed). The amplifier's pair-length fault was then added on the trip-point row; `signoff run --only faults` was run on the final commit, and the whole CI was not run again on it.
 
 ![pump core layout](doc/pumpcore_layout.png)
 
@@ -75,7 +81,7 @@ The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic
 |---|---|
 | xschem/ | leaf cells: lvlshift, clkgen, driver, stage, passdev, erroramp, divider, pulldown |
 | spice/ | pumpcore (three drivers and three stages) and negpump, the top level |
-| benches/ | tran, loadstep, offset, loop, clockloss, entoggle, pumpcore and wells decks; stress.py and loop_margin.py read their results |
+| benches/ | tran, linestep, clockgap, loadstep, offset, loop, clockloss, entoggle, pumpcore and wells decks; stress.py and loop_margin.py read their results |
 | benches/blocks/ | one bench for each leaf cell, run with `ngspice -b` from the project's root |
 | layout/ | the Magic script that draws the pump core, its LVS reference, extraction and picture |
 | model/ | the real-number model and the bench that characterises it |

@@ -225,4 +225,4 @@ A tran run that stopped with a timestep too small at 2.08 us still printed start
 Pass-device fault no longer caught
 ----------------------------------
 
-With the precharge mirror and the drift check in tran, the planted pass device of W=6 for 60 no longer fails the function row. At tt and ff_hot the output still drifts by 63 and 29 mV through the window, so tran withholds its figures, and at ss_cold the run stops at 20.05 us with a timestep too small at n1; sign-off counts neither as a row gone from pass to fail. The fault stays in the configuration and is listed as a miss. A second circuit fault was added: the amplifier's input device M1 drawn with L=8 where 10 was meant, which moves the DC trip point by 124.6 mV at tt and fails the trip-point row.
+With the precharge mirror and the drift check in tran, the planted pass device of W=6 for 60 no longer fails the function row. At tt and ff_hot the output still drifts by 63 and 29 mV through the window, so tran withholds its figures, and at ss_cold the run stops at 20.05 us with a timestep too small at n1; sign-off counts neither as a row gone from pass to fail. The fault stays in the configuration and is listed as a miss. A second circuit fault was added: the amplifier's input device M1 drawn with L=8 where 10 was meant, which moves the DC trip point by 93.6 to 144.0 mV over the three corners and fails the trip-point row.

@@ -55,7 +55,7 @@ The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.
 
 The clock-loss run outside CI (`make clockloss`, clock stopped 5 us at tt, 3.6 V, no load) no longer comes back cleanly: at -40 C the run stops 2 us after EN, just after the release, with a timestep too small at a driver's first inverter while VPUMP rises to 2.26 V, and at 125 C the return overshoots to -5.485 V and an internal node of the clock generator's phase stack (kb2, left floating while GO is low) is kicked to 6.05 V, a gate voltage of 6.14 V, as RUN falls. Both are listed and not yet analysed. The 0.9 us clock gap, which the clock-gap row covers, is met at every corner.
 
-In a fresh clone with an empty HOME, `.ci/run` on the commit before the last fault change took 2,492 s for `make check` on 8 cores, with `make corners`, `make clockloss`, `make model-records` and `make tran-extracted` sharing the machine. The pump core's own sign-off passed (SIGNOFF PASS). For negpump the spec rows took 1,838 s (34 of 35 met, junctions_reversed open) and the planted faults 554 s, and that run failed on the faults: the divider fault and the logic fault were caught, but the pass-device fault was not (listed). The amplifier's pair-length fault was then added on the trip-point row; `signoff run --only faults` was run on the final commit, and the whole CI was not run again on it.
+In a fresh clone with an empty HOME, `.ci/run` on the commit before the last fault change took 2,492 s for `make check` on 8 cores, with `make corners`, `make clockloss`, `make model-records` and `make tran-extracted` sharing the machine. The pump core's own sign-off passed (SIGNOFF PASS). For negpump the spec rows took 1,838 s (34 of 35 met, junctions_reversed open) and the planted faults 554 s, and that run failed on the faults: the divider fault and the logic fault were caught, but the pass-device fault was not (listed). The amplifier's pair-length fault was then added on the trip-point row, and the pass-device fault listed. A `signoff run --only faults` on the final commit was ended by its own 25-minute time-out before its verdict; the faulted offset runs it left show the pair-length fault failing the trip-point row at every corner (93.6, 124.6 and 144.0 mV against 30 mV). The whole CI was not run again on the final commit.
 
 ![pump core layout](doc/pumpcore_layout.png)
 

@@ -27,10 +27,10 @@ iload 0 vout pwl(0 5u 22u 5u 22.1u 50u)
 
 .control
 set num_threads=1
-* the step is held to a tenth of the clock period: with ngspice's default limit of a
-* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
-* inverters, still below threshold, then stop the run (timestep too small at pa_n,
-* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+* the step is held to a tenth of the clock period, so that the idle and precharge
+* intervals, where no clock edge forces a step, are resolved like the pump's own
+* transfers; it was set while chasing a stop at the release that the pass device's
+* precharge limit cured, hides no junction or node, and every figure is from runs with it
 tran 1n 32u 0 10n
 write loadstep.raw v(vout)
 

@@ -30,10 +30,10 @@ iload 0 vout {iload}
 .control
 set num_threads=1
 listing e > listing.txt
-* the step is held to a tenth of the clock period: with ngspice's default limit of a
-* fiftieth of the run it grows to 0.5 us while VPUMP charges, and the drivers' first
-* inverters, still below threshold, then stop the run (timestep too small at pa_n,
-* tt, 3.6 V, 2.08 us, with every junction reversed and every node driven)
+* the step is held to a tenth of the clock period, so that the idle and precharge
+* intervals, where no clock edge forces a step, are resolved like the pump's own
+* transfers; it was set while chasing a stop at the release that the pass device's
+* precharge limit cured, hides no junction or node, and every figure is from runs with it
 tran 1n 24u 0 10n
 rusage time
 

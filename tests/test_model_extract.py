@@ -139,14 +139,14 @@ def test_divider_rejects_ramp_that_misses_gnd():
         extract.divider(bench)
 
 
-def step_record(lag, step_v, tap_fb=1 / 6, lead=0.3, end=40e-6):
-    """J and VOUT stepped at 20 us; FB jumps by the lead share and relaxes with LAG."""
+def step_record(lag, step_v, tap_fb=1 / 6, share=0.3, end=40e-6):
+    """J and VOUT stepped at 20 us; FB jumps by the feed-forward share and relaxes with LAG."""
     time = np.linspace(0, end, 8001)
     vout = np.where(time < 20e-6, -5.0, -5.0 + step_v)
     j = 1.2 * 30 / 31 + vout / 31
     settled = (1 - tap_fb) * j + tap_fb * vout
     before = (1 - tap_fb) * j[0] + tap_fb * vout[0]
-    jump = before + lead * step_v
+    jump = before + share * step_v
     fb = np.where(time < 20e-6, before,
                   settled + (jump - settled) * np.exp(-(time - 20e-6) / lag))
     return np.column_stack([time, j, fb, vout])

@@ -217,7 +217,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - 
      - schematic
      - signoff run
-   * - Efficiency, 50 uA
+   * - Efficiency, 50 uA, 3.3 V
      - at least 20 %
      - 21.9 %
      - 
@@ -314,7 +314,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - flow
      - signoff run
 
-The junction forward bias is the one figure missed. It stays within 0.10 V in regulation but reaches 0.56 to 0.89 V at the release of the pump, in the first large transfers and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
+Two figures are missed: the junction forward bias, and the efficiency at 3.6 V with the pump core drawn and extracted, which is below 20 % although the schematic meets it. The forward bias stays within 0.10 V in regulation but reaches 0.56 to 0.89 V at the release of the pump, in the first large transfers and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
 
 .. list-table::
    :header-rows: 1

@@ -250,7 +250,7 @@ The circuit of the previous section was read as netlists and run at cases that n
      - Efficiency at 3.6 V is 20.2 % on the schematic and 18.9 % on the extracted core: the overhead is about 196 of the 197 uA that 20 % allows.
      - serious
      - open; half-width switches and inverters, bottom-plate charge sharing and a redrawn core are the next work. This change lowers the overhead a little (amplifier 2.2 to 2.5 uA less, the pulldown's comparator off once GO is up)
-     - row efficiency: 20.55 % at worst (ff_hot, 3.6 V), was 20.22 %; 21.9 % on the extracted core at tt, 3.3 V
+     - row efficiency: 20.55 % at worst on the schematic (ff_hot, 3.6 V), was 20.22 %; 21.9 % on the extracted core at tt, 3.3 V, and missed at 3.6 V on the extracted core (listed)
    * - MR-2
      - A 0.3 V step on VDD moves VOUT by 140 to 200 mV, because PG is referred to GND.
      - serious

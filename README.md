@@ -34,7 +34,7 @@ Figures marked *schematic* come from the whole signoff run of `.ci/run` in a fre
 | Line step, 0.3 V in 1 us and back, 50 uA | 150 mV | 22.9 mV | | 26.7 mV, ss_cold | met |
 | Clock gap of 0.9 us, 50 uA | 150 mV | 128.2 mV | | 141.5 mV, ss_cold | met |
 | Loop phase margin, 0 and 50 uA | 45 deg | 80.8 / 77.2 deg | | 69.8 deg, ss_cold 50 uA | met |
-| Efficiency, 50 uA | 20 % (stretch 35 % at 2.5 V) | 23.3 % | 21.9 % | 20.55 %, ff_hot 3.6 V; 32.2 % at tt 2.5 V | met, stretch missed |
+| Efficiency, 50 uA | 20 % (stretch 35 % at 2.5 V) | 23.3 % | 21.9 % | 20.55 %, ff_hot 3.6 V; 32.2 % at tt 2.5 V | met on the schematic; missed at 3.6 V on the extracted core (listed); stretch missed |
 | Supply current, no load, 3.3 V | 250 uA | 166.0 uA | | | met |
 | Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.09 V (3.6 V) | | 5.15 V, ss_cold 125 C | met |
 | Drain and junction voltage, 3.6 V | 10.5 V | 8.60 V (3.6 V) | | 8.66 V, ss_cold 125 C | met |
@@ -49,9 +49,9 @@ Figures marked *schematic* come from the whole signoff run of `.ci/run` in a fre
 
 The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is 2.9 mV at tt and 3.4 mV at worst (ff_hot) against its 30 mV budget. signoff/pending lists what is open, doc/failures.rst gives the causes found, doc/corners.rst the runs beyond the three corners, and doc/datasheet.rst the full table with the plots.
 
-The one row missed is the junction forward bias, at most 0.10 V in regulation but 0.56 to 0.89 V at three moments: the release of the pump, the first large transfers, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. The clock gap is the row with the least room (8.5 mV at ss_cold), since the output drifts by the load current over 350 pF while the clock is stopped; the efficiency at 3.6 V is met by 0.55 %.
+Two rows are missed: the junction forward bias, and the efficiency at 3.6 V with the pump core drawn and extracted. The forward bias is at most 0.10 V in regulation but 0.56 to 0.89 V at three moments: the release of the pump, the first large transfers, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. The clock gap is the row with the least room (8.5 mV at ss_cold), since the output drifts by the load current over 350 pF while the clock is stopped; on the schematic the efficiency at 3.6 V is met by 0.55 %.
 
-The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core. With the core's wells brought out as ports, sign-off can simulate the extraction, but that run missed the efficiency row at 3.6 V (18.92 % at tt) on the previous circuit, so it is not on the main line (listed, with the figures in the failures log).
+The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core. With the core's wells brought out as ports, sign-off can simulate the extraction. That whole run, made on the previous circuit, missed the efficiency row at 3.6 V (18.92 % at tt), so it is not on the main line. The present circuit's extracted core misses the efficiency row at 3.6 V as well. Both are listed, and the failures log gives the figures of the previous circuit's run.
 
 The clock-loss run outside CI (`make clockloss`, clock stopped 5 us at tt, 3.6 V, no load) no longer comes back cleanly: at -40 C the run stops 2 us after EN, just after the release, with a timestep too small at a driver's first inverter while VPUMP rises to 2.26 V, and at 125 C the return overshoots to -5.485 V and an internal node of the clock generator's phase stack (kb2, left floating while GO is low) is kicked to 6.05 V, a gate voltage of 6.14 V, as RUN falls. Both are listed and not yet analysed. The 0.9 us clock gap, which the clock-gap row covers, is met at every corner.
 

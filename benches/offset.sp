@@ -12,7 +12,7 @@ vout vout 0 -5
 * only resolves to the step and the pass device's drain junction conducts.
 rpump vpump 0 7.6k
 
-xamp ss fb pg vdd 0 erroramp
+xamp ss fb pg vdd 0 run runb erroramp
 xdiv vref fb ss vout run runb 0 divider
 xpass vdd vpump pg run runb 0 vdd vref nbias 0 passdev
 

@@ -118,7 +118,7 @@ vvpump vpump 0 {vpump:.4f}
 """
     body = supplies + f"""
 * amplifier into the pass gate, held at the working gate voltage by a dc servo on inm
-xamp 0 inm pg vdd 0 erroramp
+xamp 0 inm pg vdd 0 vdd 0 erroramp
 xpass vdd vpump pg run runb 0 vdd vref nb_xpass 0 passdev
 eservo servo 0 vol='v(pg) - {pg_operating:.4f}'
 lservo servo inm 1e12
@@ -126,19 +126,19 @@ cservo inm ac_in 1
 vac ac_in 0 dc 0 ac 1
 
 * output limits, each into a pass gate
-xlow 0 high outlow vdd 0 erroramp
+xlow 0 high outlow vdd 0 vdd 0 erroramp
 xpasslow vdd vpump outlow run runb 0 vdd vref nb_xpasslow 0 passdev
 vhigh high 0 0.3
-xhigh 0 low outhigh vdd 0 erroramp
+xhigh 0 low outhigh vdd 0 vdd 0 erroramp
 xpasshigh vdd vpump outhigh run runb 0 vdd vref nb_xpasshigh 0 passdev
 vlow low 0 -0.3
 
 * clamp: the amplifier at its low limit and VPUMP swept, with and without the clamp;
 * the second reference sits far above the range, which takes that clamp out
-xclampamp 0 high pgc vdd 0 erroramp
+xclampamp 0 high pgc vdd 0 vdd 0 erroramp
 xclamp vdd vclamp pgc run runb 0 vdd vref nb_xclamp 0 passdev
 vclamp vclamp 0 {vpump:.4f}
-xfreeamp 0 high pgf vdd 0 erroramp
+xfreeamp 0 high pgf vdd 0 vdd 0 erroramp
 xfree vdd vfree pgf run runb 0 vdd vfar nb_xfree 0 passdev
 vfree vfree vfreesrc 0
 efree vfreesrc 0 vclamp 0 1
@@ -174,7 +174,7 @@ wrdata amp_clamp.dat clamped free
     # release in a deck of its own, since the servo's inductor crawls in a transient
     body = supplies + f"""
 * release: RUN rises at 1 us with FB a little above the trip point and VPUMP low
-xrelamp 0 above pgr vdd 0 erroramp
+xrelamp 0 above pgr vdd 0 vdd 0 erroramp
 xrel vdd vlow pgr runr runbr 0 vdd vref nb_xrel 0 passdev
 vabove above 0 0.025
 vvlow vlow 0 0.5
@@ -224,9 +224,9 @@ xdiv4 vref4 fb4 ss4 out4 vdd 0 0 divider
 
 * each FB and SS loaded by the amplifier, its output into a pass gate
 vvpump vpump 0 1.8
-xamp3 ss3 fb3 pg3 vdd 0 erroramp
+xamp3 ss3 fb3 pg3 vdd 0 vdd 0 erroramp
 xpass3 vdd vpump pg3 vdd 0 0 vdd vref3 nb_xpass3 0 passdev
-xamp4 ss4 fb4 pg4 vdd 0 erroramp
+xamp4 ss4 fb4 pg4 vdd 0 vdd 0 erroramp
 xpass4 vdd vpump pg4 vdd 0 0 vdd vref4 nb_xpass4 0 passdev
 
 .control

@@ -20,7 +20,7 @@ xcore pa pb s1 s2 vpump hold VOUT GND pumpcore
 
 * regulation
 xpass VDD vpump pg run runb gap go VREF nbias GND passdev
-xamp ss fb pg VDD GND erroramp
+xamp ss fb pg VDD GND run runb erroramp
 xdiv VREF fb ss VSENSE run runb GND divider
 xpd VOUT hold go vpump run runb VREF VDD GND pulldown
 

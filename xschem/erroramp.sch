@@ -9,6 +9,8 @@ C {ipin.sym} -200 -960 0 0 {name=p_inm lab=INM}
 C {opin.sym} -200 -920 0 0 {name=p_out lab=OUT}
 C {iopin.sym} -200 -880 0 0 {name=p_vdd lab=VDD}
 C {iopin.sym} -200 -840 0 0 {name=p_gnd lab=GND}
+C {ipin.sym} -200 -800 0 0 {name=p_run lab=RUN}
+C {ipin.sym} -200 -760 0 0 {name=p_runb lab=RUNB}
 C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=R1
 W=0.35
 L=100
@@ -496,3 +498,41 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1480 -30 0 1 {name=l119 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 30 0 1 {name=l120 sig_type=std_logic lab=GND}
 T {wire load, 2 % of the C1 and C2 bottom plates} 1420 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M19
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 30 0 1 {name=l121 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1780 0 0 0 {name=l122 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1820 -30 0 1 {name=l123 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1820 0 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {1/0.5 pair: ties C1's inner plate to a while RUN is low, so every start finds b balanced. PG's pull-up at disable kicks z and b toward VDD, and with equal inputs they then take longer than 100 us to come back at -40 C} 1740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2120 0 0 0 {name=M20
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 -30 0 1 {name=l125 sig_type=std_logic lab=z}
+C {lab_pin.sym} 2100 0 0 0 {name=l126 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 2140 30 0 1 {name=l127 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2140 0 0 1 {name=l128 sig_type=std_logic lab=GND}
+T {at 2.5 V, a sits below the pmos threshold, so the nmos half ties z there} 2060 45 0 0 0.2 0.2 {}

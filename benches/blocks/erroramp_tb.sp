@@ -12,7 +12,7 @@ vrun run 0 {vdd}
 vrunb runb 0 0
 
 * amplifier into the pass device, vpump held by a dc servo on inm
-x1 0 inm pg vdda 0 erroramp
+x1 0 inm pg vdda 0 vdda 0 erroramp
 x2 vdd vpump pg run runb 0 vdd vref nbias2 0 passdev
 rpump vpump 0 {vpump/ipump}
 eservo servo 0 vol='vpump - v(vpump)'
@@ -25,11 +25,11 @@ vac ac_in 0 dc 0 ac 1
 vddb vddb 0 {vdd}
 vddc vddc 0 {vdd}
 vstep step 0 dc 0.3 pwl(0 0.3 2u 0.3 2.01u -0.3 7u -0.3 7.01u 0.3)
-x3 0 step outlow vddb 0 erroramp
+x3 0 step outlow vddb 0 vddb 0 erroramp
 x5 vddb vheld outlow run runb 0 vddb vref nbias5 0 passdev
 vheld vheld 0 1.9
 vneg neg 0 -0.1
-x4 0 neg outhigh vddc 0 erroramp
+x4 0 neg outhigh vddc 0 vddc 0 erroramp
 chigh outhigh 0 1p
 
 .control

@@ -20,7 +20,7 @@ rrunb runb_src runb 1k
 
 xpass vdd vpump pg run runb 0 vdd vref nbias 0 passdev
 vamp vdd vdd_amp 0
-xamp 0 fbamp pg vdd_amp 0 erroramp
+xamp 0 fbamp pg vdd_amp 0 vdd_amp 0 erroramp
 xdiv vref fbdiv ssdiv vout run runb 0 divider
 
 * pump stand-in: vout = -3 vpump + ro iout, drawing 3 iout and 110 uA of overhead from vpump

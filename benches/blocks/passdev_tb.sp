@@ -24,7 +24,7 @@ vrun run 0 pwl(0 0 0.5u 0 0.51u {vdd} 35u {vdd} 35.01u 0)
 vrunb runb 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 35u 0 35.01u {vdd})
 vfb fb 0 pwl(0 -0.3 5u -0.3 10u 0.3)
 x3 vdd pump3 pg3 run runb 0 run vref nbias3 0 passdev
-x5 0 fb pg3 vdd 0 erroramp
+x5 0 fb pg3 vdd 0 vdd 0 erroramp
 
 * gap hold: gate driven fully on, GAP high from 36 to 38 us
 vdd4 vdd4 0 {vdd}

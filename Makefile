@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .NOTPARALLEL:
-.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle model-records wells \
+.PHONY: all netlist saves tran clockloss check test signoff clean pydeps layout layout-png tran-extracted corners entoggle powerup model-records wells \
         plotdeps plots plot-startup plot-loadstep plot-efficiency plot-loop
 
 all: netlist saves
@@ -111,6 +111,20 @@ corners: netlist saves
 # EN toggled every 20 us at 3.6 V, tt, 50 uA, outside CI: about 15 minutes
 entoggle: netlist saves
 	signoff sim signoff/corners.toml entoggle --corner tt_high --at iload=5e-5
+
+# power-up with EN held 10 us past VDD reaching 2.5 V, outside CI: tt and ss
+# at 3.6 V, 0 and 50 uA, four runs in parallel, about 8 minutes
+POWERUP_CORNERS := tt_high ss_cold_high
+
+powerup: netlist saves
+	@for corner in $(POWERUP_CORNERS); do \
+	    signoff sim signoff/corners.toml powerup -j 2 --corner $$corner --at iload=0,5e-5 \
+	        --out build/powerup/$$corner > build/powerup_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(POWERUP_CORNERS); do \
+	    cat build/powerup_$$corner.log; \
+	    if grep -q 'SIGNOFF ERROR' build/powerup_$$corner.log; then exit 1; fi; \
+	done
 
 # long records of the real-number model: 2 ms of EN toggled at random from a
 # fixed seed, and VDD ramped from 2.5 to 3.6 V over 1 ms

@@ -69,7 +69,7 @@ EN toggled every 20 us
 Clock loss
 ----------
 
-``make clockloss`` stops the clock for 5 us with EN high at tt, 3.6 V, no load, at -40 and 125 C, and lets it return at 21 us. On the previous circuit both runs came back without overshoot. On this one the -40 C run stops 2.0 us after EN, just after the release, with a timestep too small at the stage-1 driver's first inverter, and the 125 C run returns with an overshoot to -5.485 V after RUN fell 2.04 us after the last edge, with 6.14 V of gate voltage on an NMOS of the clock generator whose floating source node was kicked to 6.05 V as RUN fell. Both are listed and described in the design failures log. A gap shorter than the timer (0.9 us) is covered by the clock-gap row of the signoff run at every corner: 122 to 141 mV, gate voltage at most 5.26 V.
+``make clockloss`` stops the clock for 5 us with EN high at tt, 3.6 V, no load, at -40 and 125 C, and lets it return at 21 us. RUN falls 2.0 us after the last edge, so the clock returns 3 us after RUN fell, sooner than the 10 us of low time that a restart needs, and the return overshoots to -5.144 V at -40 C and -5.222 V at 125 C. Both runs now finish. As RUN falls, the floating source node of an NMOS in the clock generator's PB pull-down (kb2) is kicked above VDD, and that NMOS sees 6.69 V (-40 C) and 6.13 V (125 C) of gate voltage. Both are listed. A gap shorter than the timer (0.9 us) is covered by the clock-gap row of the signoff run at every corner: 122 to 141 mV, gate voltage at most 5.26 V.
 
 Loop phase margin
 -----------------

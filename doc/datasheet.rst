@@ -47,7 +47,7 @@ Pins
    * - EN
      - input
      - VCCD levels
-     - high runs the pump
+     - high runs the pump; low until VDD is within 2.5 to 3.6 V, and low for at least 10 us before each rise
    * - VREF
      - input
      - 1.2 V
@@ -62,17 +62,19 @@ Operating modes
 
 RUN is EN together with a clock edge seen within about the last microsecond, and every mode follows RUN.
 
-While RUN is low the pass device is off, VPUMP is discharged, SS follows FB, and the pulldown holds VOUT, n1, n2 and the six flying nodes at GND with any load on the rail.
+While RUN is low the pass device is off, VPUMP is discharged, SS follows FB, the amplifier's Miller capacitor is tied to its balanced level, and the pulldown holds VOUT, n1, n2 and the six flying nodes at GND with any load on the rail.
 
-When RUN rises, the pass device charges VPUMP while both bottom plates of every stage follow it up and the stage ties hold the top plates at GND, so that every flying capacitor is precharged. The fall of RUNB kicks SS about 80 mV below FB (120 mV at 3.6 V) through a small MIM, so the amplifier turns the pass device on at once. Once VPUMP passes 1.8 V, compared with VREF through a tap of two thirds, the pulldown lets go of the rail and latches GO, and the phases start. SS ramps towards GND at 0.4 to 1.2 V/us referred to the output (slowest at ff_hot and 2.5 V, fastest at ss_cold and 3.6 V), and its last part is an exponential of about 1.5 us, so the pump slows down with it and the output settles without passing -5.15 V.
+When RUN rises, the pass device charges VPUMP while both bottom plates of every stage follow it up and the stage ties hold the top plates at GND, so that every flying capacitor is precharged. The fall of RUNB kicks SS about 80 mV below FB (120 mV at 3.6 V) through a small MIM, so the amplifier turns the pass device on at once. Once VPUMP passes 1.8 V, compared with VREF through a tap of two thirds, the pulldown lets go of the rail and latches GO, and the phases start. SS ramps towards GND at 0.4 to 1.2 V/us referred to the output (slowest at ff_hot and 2.5 V, fastest at ss_cold and 3.6 V), and its last part is an exponential of about 1.5 us, so the pump slows down with it. When EN has been low for the minimum time given below, the output settles without passing -5.15 V at every point that the benches run except ss, 2.5 V, 125 C with no load, where it reaches -5.19 V (listed).
 
 In regulation the loop holds VPUMP at the level that gives -5.0 V at the output, from no load to 50 uA.
 
 When EN falls, RUN falls, the phases stop with both bottom plates high, the pass device turns off and the pulldown pulls the rail up to GND while the stage ties take every node to GND.
 
+EN must stay low for at least 10 us, with VDD within 2.5 to 3.6 V, before it rises, both after a disable and at power-up. In that time the rail reaches GND and FB and SS settle at their idle level of about 0.97 V, so a restart follows the same path as a start from a long idle (the restart rows: at 3.6 V the output stays above -5.06 V and no gate exceeds 5.15 V). After a shorter disable FB is still below its idle level when the ramp starts, so the target runs ahead of the output and the pump overshoots. With EN low for 420 ns at 3.6 V and no load the output reaches -5.34 V at ss and 125 C, and a gate sees 5.54 V at ss and -40 C (listed). At power-up VCCD and VREF come up first, and EN stays low while VDD is below 2.5 V, because RUNB cannot hold SS to FB and the Miller capacitor to its level before VDD is up, and then for the same 10 us.
+
 About 200 ns after the last clock edge the clock generator raises GAP, which opens the pass device's gate from PG and holds it at VDD, so VPUMP stops rising while the pump stands still and the amplifier, whose own output is not forced, integrates only the real error. The first edge after the clock's return clears GAP. VOUT drifts up by the load current over 350 pF during a gap, about 130 mV in 0.9 us at 50 uA.
 
-A clock lost for longer is a disable: RUN falls 1.4 to 2.7 us after the last edge, never inside a 0.9 us gap. When the clock returns RUN rises again, and since SS followed FB meanwhile, the return is a start-up from wherever the output stands.
+A clock lost for longer is a disable: RUN falls 1.4 to 2.7 us after the last edge, never inside a 0.9 us gap. When the clock returns RUN rises again. A return at least 10 us after RUN fell is a start-up like any other, and a sooner one is a restart after a short disable, with its overshoot.
 
 Departures from the reference design
 ------------------------------------
@@ -235,7 +237,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - 5.15 V (ss_cold, 125 C)
      - schematic
      - signoff run
-   * - Gate voltage in every mode: start-up and disable at 2.5 and 3.6 V, line step, clock gap
+   * - Gate voltage in every mode, EN low at least 10 us before each rise: start-up and disable at 2.5 and 3.6 V, line step, clock gap
      - 5.5 V
      - 5.09 V
      - 5.26 V (ss_cold, clock gap)
@@ -263,6 +265,36 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - 10.5 V
      - 5.11 V
      - 5.23 V (ss_cold, clock gap)
+     - schematic
+     - signoff run
+   * - Restart after EN low 10 us, no load, 2.5 and 3.6 V, -40 and 125 C: most negative output
+     - -5.15 V
+     - -5.020 V (3.6 V, 125 C)
+     - -5.184 V (ss, 2.5 V, 125 C), missed; -5.059 V at 3.6 V
+     - schematic
+     - signoff run
+   * - Restart after EN low 10 us: output error at the end
+     - 150 mV
+     - 1.1 mV (3.6 V, 125 C)
+     - 29.4 mV (tt, 2.5 V, 125 C)
+     - schematic
+     - signoff run
+   * - Restart after EN low 10 us: time to 2 %
+     - 20 us
+     - 9.7 us (3.6 V, 125 C)
+     - 16.2 us (ff, 2.5 V, 125 C)
+     - schematic
+     - signoff run
+   * - Restart after EN low 10 us: gate voltage
+     - 5.5 V
+     - 5.04 V (3.6 V, 125 C)
+     - 5.26 V (ss, 2.5 V, 125 C); 5.15 V at 3.6 V
+     - schematic
+     - signoff run
+   * - Restart after EN low 420 ns, 3.6 V, no load, below the minimum: most negative output and gate voltage
+     - -5.15 V, 5.5 V
+     - -5.226 V, 5.30 V (125 C); the -40 C run stops
+     - -5.336 V (ss, 125 C), 5.54 V (ss, -40 C), missed
      - schematic
      - signoff run
    * - Junction forward bias
@@ -340,7 +372,7 @@ Two figures are missed: the junction forward bias, and the efficiency at 3.6 V w
 
 From the release until VOUT passes about -4 V the pump draws close to 1 mA, because the drivers need VPUMP of at least about 1.5 V to switch while the output starts at 0 V, so the start-up does not stay within 0.2 V with the present drivers and well selects. The design failures log gives the analysis and the attempts.
 
-The soft-start ramp keeps every start-up inside -5.15 V (at most -5.062 V, ss_cold, 2.5 V, no load), so the stage-1 idle ties see at most 5.24 V gate to drain in the tran bench at 2.5 V. The clock gap has the least room of the new rows: the output drifts by the load current over 350 pF while the clock is stopped, 141.5 mV at ss_cold against 150 mV. The clock-loss run outside CI is open (see the README and the pending list).
+With EN low for at least 10 us before it rises, the soft-start ramp keeps every start-up and restart at the specification's corners inside -5.15 V (at most -5.062 V in the tran bench, ss_cold, 2.5 V, no load), so the stage-1 idle ties see at most 5.24 V gate to drain in the tran bench at 2.5 V. The restart bench runs ss at 125 C as well, and there, at 2.5 V with no load, the first start reaches -5.186 V and the restart -5.184 V (listed). The clock gap has the least room of the new rows: the output drifts by the load current over 350 pF while the clock is stopped, 141.5 mV at ss_cold against 150 mV. The clock-loss run outside CI is open (see the README and the pending list).
 
 Typical performance
 -------------------
@@ -366,7 +398,7 @@ The plots are made by ``make plots`` from runs of the tran, loadstep and loop be
 Real-number model
 -----------------
 
-model/negpump.sv models the pump and its loop, stepped at each clock half period: VPUMP from the pass current and the reservoir, VOUT from -3 VPUMP through the pump's output resistance into the output capacitance and the rail, the amplifier as gain, zero, poles, offset and output limits, the soft-start ramp of SS with its kick, the pulldown's release and RUN from EN and the clock. It leaves out the missing-edge hold of the pass device and the pass current's limit before GO, so it is not used for clock gaps or for the first microseconds of a start-up. The ``model`` bench characterises the blocks at its own corner (pass-device current against gate voltage, pump gain and output resistance at a held VPUMP, amplifier gain and bandwidth, divider ratio, soft-start rate and kick, overhead current), writes the parameters, runs the model in Icarus and the transistor transient at 50 uA, and prints the difference of their outputs in the tran bench's window.
+model/negpump.sv models the pump and its loop, stepped at each clock half period: VPUMP from the pass current and the reservoir, VOUT from -3 VPUMP through the pump's output resistance into the output capacitance and the rail, the amplifier as gain, zero, poles, offset and output limits, the soft-start ramp of SS with its kick, the pulldown's release and RUN from EN and the clock. It leaves out the missing-edge hold of the pass device and the pass current's limit before GO, so it is not used for clock gaps or for the first microseconds of a start-up. While RUN is low its SS follows FB at once, so it does not show the overshoot of a restart sooner than the minimum EN-low time either. The ``model`` bench characterises the blocks at its own corner (pass-device current against gate voltage, pump gain and output resistance at a held VPUMP, amplifier gain and bandwidth, divider ratio, soft-start rate and kick, overhead current), writes the parameters, runs the model in Icarus and the transistor transient at 50 uA, and prints the difference of their outputs in the tran bench's window.
 
 ``make model-records`` runs two records too long for transistors on the model with its default (typical) parameters. Over 2 ms of EN toggled at random intervals from seed 7 at 3.3 V and 50 uA, 30 of the 42 enabled stretches reached the 150 mV band, each within 16.4 to 16.5 us (the other twelve were shorter than that), VPUMP stayed below 1.87 V and VOUT between -4.990 V and +12.2 mV. The model's default ramp (0.095 V/us at SS) is slower than the one characterised at tt, 3.3 V, so these stretches are longer than the transistors' start-up. With VDD ramped from 2.5 to 3.6 V over 1 ms, VOUT stayed between -4.991 and -4.959 V, at most 40.6 mV from -5.0 V.
 

@@ -296,6 +296,11 @@ The circuit of the previous section was read as netlists and run at cases that n
      - minor
      - open; comes with the redrawn core
      - signoff/pumpcore.toml
+   * - MR-11
+     - A restart soon after a disable overshoots and overstresses a gate; the Miller node keeps its disable kick.
+     - serious
+     - Miller node tied while RUN is low; EN low 10 us
+     - restart rows (420 ns listed)
    * - RV-1
      - An NMOS output driver referred to GND holds PG still while VDD moves.
      - serious

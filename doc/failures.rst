@@ -226,3 +226,14 @@ Pass-device fault no longer caught
 ----------------------------------
 
 With the precharge mirror and the drift check in tran, the planted pass device of W=6 for 60 no longer fails the function row. At tt and ff_hot the output still drifts by 63 and 29 mV through the window, so tran withholds its figures, and at ss_cold the run stops at 20.05 us with a timestep too small at n1; sign-off counts neither as a row gone from pass to fail. The fault stays in the configuration and is listed as a miss. A second circuit fault was added: the amplifier's input device M1 drawn with L=8 where 10 was meant, which moves the DC trip point by 93.6 to 144.0 mV over the three corners and fails the trip-point row.
+
+Restart after a short disable
+-----------------------------
+
+The benches started once from a long idle and ended with the disable, so a restart was never run. A restart bench at 3.6 V and no load (start-up, disable after 20.5 us, EN low for a set time, start-up again) showed two faults. After a short disable FB has not settled back at its idle level of about 0.97 V when RUN rises (0.81 V 2 us after a disable at ss, -40 C), and SS, which follows FB, starts the ramp from there, so the target runs ahead of the output. With EN low for 420 ns the output reaches -5.23 to -5.34 V at tt and ss, a stage-1 tie sees up to 5.54 V, and at tt, -40 C the run stops 1.2 us after EN with a timestep too small at the stage-1 driver's pb_n, with PA falling and PB rising within the same nanosecond and VPUMP at 2.35 V. The second fault held after any disable. PG's pull-up at disable kicks the amplifier's Miller node z, and through it b, toward VDD, and with equal inputs nothing pulls them back: b still stood at 3.01 V against its balanced 1.95 V 10 us after a disable at ss, -40 C, and at 2.75 V against 2.04 V 100 us after one at tt, -40 C. The restart then found PG far lower than a start from a long idle does (1.08 against 1.89 V 1 us after EN), VPUMP overshot to 2.19 V, a stage-3 switch saw 5.44 V of gate voltage, and after 100 us of EN low both tt and ff at -40 C stopped with a timestep too small 2 us after EN, as the clock-loss return had done.
+
+A pmos from z to a, gated by RUN, removed the second fault at 3.6 V, but at 2.5 V a (about 0.94 V at ss, -40 C) lies below the pmos threshold, and z stayed 0.27 V above a. An nmos beside it, gated by RUNB, completes the pair. At ss, 2.5 V, 125 C the restart after 10 us of EN low now follows the first start of the same run within 3 mV. The first fault is a matter of timing and is met by the minimum EN-low time of 10 us in the datasheet, which the restart rows check at 2.5 and 3.6 V and at both temperature ends. The 420 ns rows stay as listed misses. With the pair in place ``make clockloss`` at -40 C no longer stops, and its return, 3 us after RUN fell, is such a short restart: -5.144 V at -40 C and -5.222 V at 125 C.
+
+The same bench showed that the first start at ss, 2.5 V, 125 C with no load reaches -5.186 V, and the restart after 10 us -5.184 V. No locked row runs ss at 125 C, so this start-up overshoot had not been seen; it is listed.
+
+A power-up bench (``make powerup``) ramps VDD from 0 to 3.6 V in 20 us with VCCD, VREF and the load present from the start and EN held low until 10 us after VDD passes 2.5 V. At tt and at ss, -40 C with low resistors and MIM, at 0 and 50 uA, every start stays above -5.02 V, the gate voltage is at most 5.24 V, and the output settles within 6.4 to 9.3 us. These runs begin from ngspice's operating point at VDD = 0, which leaves every well at GND. Two earlier runs of the same ramp at ss, -40 C, made outside the bench, began from an operating point with a stage-2 well at +0.5 V: the one at no load stopped 1.9 us after EN with a timestep too small at the stage-1 driver's pa_n, and the one at 50 uA overshot to -5.25 V. A third, with VREF rising only 1 us after VDD passed 2.5 V, overshot to -5.19 V at no load. The datasheet therefore asks for VCCD and VREF before VDD, and the power-up from other initial states is listed.

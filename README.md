@@ -10,7 +10,7 @@ negpump is a regulated -5.0 V negative charge pump for the erase and verify rail
  erroramp <- FB, SS <- divider: VREF - 1 unit - J - 5 units - FB - 25 units - VOUT    until VPUMP passes 1.8 V (against VREF), then latches GO
 ```
 
-RUN is EN and a clock edge seen within about 1.5 us. While RUN is low the pass device is off, VPUMP is discharged, the soft-start reference SS (the amplifier's other input, 2.6 pF) follows FB, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, SS is kicked about 80 mV below FB and then ramps towards GND at a constant current, ending in an exponential, so the target moves at 0.4 to 1.2 V/us and slows down before it arrives. VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes 1.8 V, compared with VREF, the pulldown lets go of the rail and latches GO, and only then do the phases start. About 200 ns after a missing clock edge GAP holds the pass device's gate at VDD until the next edge, so a clock gap does not wind the loop up. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, and the stage ties take every node to GND. The amplifier is folded so that its Miller-wrapped output driver is a PMOS at VDD and PG follows a step on VDD. A 0.4 pF MIM across the divider's lower leg puts the loop's phase lead at its crossover.
+RUN is EN and a clock edge seen within about 1.5 us. While RUN is low the pass device is off, VPUMP is discharged, the soft-start reference SS (the amplifier's other input, 2.6 pF) follows FB, and the pulldown holds VOUT and the stage nodes at GND. When RUN rises, SS is kicked about 80 mV below FB and then ramps towards GND at a constant current, ending in an exponential, so the target moves at 0.4 to 1.2 V/us and slows down before it arrives. VPUMP charges with both bottom plates of every stage following it, so the flying capacitors precharge. Once VPUMP passes 1.8 V, compared with VREF, the pulldown lets go of the rail and latches GO, and only then do the phases start. About 200 ns after a missing clock edge GAP holds the pass device's gate at VDD until the next edge, so a clock gap does not wind the loop up. At disable the phases stop with both bottom plates high, the pulldown pulls the rail up, the stage ties take every node to GND, and the amplifier's Miller capacitor is tied to its balanced level. EN must stay low while VDD is below 2.5 V and for at least 10 us before each rise, after a disable and at power-up, because a restart sooner than that finds FB below its idle level and overshoots. The amplifier is folded so that its Miller-wrapped output driver is a PMOS at VDD and PG follows a step on VDD. A 0.4 pF MIM across the divider's lower leg puts the loop's phase lead at its crossover.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating modes, the departures from the reference design, every figure against its limit and the main curves.
 
@@ -39,8 +39,11 @@ Figures marked *schematic* come from the whole signoff run of `.ci/run` in a fre
 | Gate voltage, 3.6 V, both temperature ends | 5.5 V | 5.09 V (3.6 V) | | 5.15 V, ss_cold 125 C | met |
 | Drain and junction voltage, 3.6 V | 10.5 V | 8.60 V (3.6 V) | | 8.66 V, ss_cold 125 C | met |
 | p-well and deep n-well reverse voltage, 3.6 V | 10.5 V | 5.11 V (3.6 V) | | 5.17 V, ss_cold 125 C | met |
-| Gate voltage in every mode: start-up, disable, line step, clock gap, 2.5 and 3.6 V | 5.5 V | 5.09 V | 5.10 V | 5.26 V, ss_cold clock gap | met |
+| Gate voltage in every mode, EN low at least 10 us before each rise: start-up, disable, line step, clock gap, 2.5 and 3.6 V | 5.5 V | 5.09 V | 5.10 V | 5.26 V, ss_cold clock gap | met |
 | Drain and p-well voltage in every mode | 10.5 V | 8.30 / 5.11 V | | 8.62 / 5.23 V, ss_cold | met |
+| Restart after EN low 10 us, no load, 2.5 and 3.6 V, -40 and 125 C: most negative output | -5.15 V | -5.020 V (3.6 V, 125 C) | | -5.184 V, ss 2.5 V 125 C; -5.059 V at 3.6 V | missed at ss, 2.5 V, 125 C (listed) |
+| Restart after EN low 10 us: output error, time to 2 %, gate voltage | 150 mV, 20 us, 5.5 V | 1.1 mV, 9.7 us, 5.04 V (3.6 V, 125 C) | | 29.4 mV, tt 2.5 V 125 C; 16.2 us, ff 2.5 V 125 C; 5.26 V, ss 2.5 V 125 C | met |
+| Restart after EN low 420 ns, below the minimum, 3.6 V, no load: most negative output, gate voltage | -5.15 V, 5.5 V | -5.226 V, 5.30 V (125 C); the -40 C run stops | | -5.336 V, ss 125 C; 5.54 V, ss -40 C | missed, recorded (listed) |
 | Junction forward bias | 0.2 V | 0.72 V | 0.75 V | 0.89 V, ff_hot -40 C 3.6 V | missed |
 | Model against transistors, 50 uA | 50 mV | 3.4 mV (model -4.990 V, transistors -4.994 V) | | 3.4 mV, tt (0.8 mV at ss_cold) | met |
 | Model alone, 50 uA | -5.15 to -4.85 V | -4.990 V | | -5.015 V, ff_hot | met |
@@ -49,11 +52,11 @@ Figures marked *schematic* come from the whole signoff run of `.ci/run` in a fre
 
 The project's own trip-point row (the DC regulation point of amplifier, divider and pass device without mismatch) is 2.9 mV at tt and 3.4 mV at worst (ff_hot) against its 30 mV budget. signoff/pending lists what is open, doc/failures.rst gives the causes found, doc/corners.rst the runs beyond the three corners, and doc/datasheet.rst the full table with the plots.
 
-Two rows are missed: the junction forward bias, and the efficiency at 3.6 V with the pump core drawn and extracted. The forward bias is at most 0.10 V in regulation but 0.56 to 0.89 V at three moments: the release of the pump, the first large transfers, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. The clock gap is the row with the least room (8.5 mV at ss_cold), since the output drifts by the load current over 350 pF while the clock is stopped; on the schematic the efficiency at 3.6 V is met by 0.55 %.
+Two rows are missed: the junction forward bias, and the efficiency at 3.6 V with the pump core drawn and extracted. The forward bias is at most 0.10 V in regulation but 0.56 to 0.89 V at three moments: the release of the pump, the first large transfers, and the disable. Eight attempts are in the failures log, with `make wells`, which shows the forward bias growing with the pump current (0.10 V at 50 uA, 0.20 V at 150 uA), and an analysis of why the start-up transfers, which draw close to 1 mA, exceed it. The clock gap is the row with the least room (8.5 mV at ss_cold), since the output drifts by the load current over 350 pF while the clock is stopped; on the schematic the efficiency at 3.6 V is met by 0.55 %. Of the project's own rows, the restart after 10 us of EN low misses the band at ss, 2.5 V, 125 C with no load (-5.184 V, as the first start of the same run), and the two restart rows at 420 ns, shorter than the minimum, are recorded as failing.
 
 The pump core is drawn (layout/pumpcore.tcl, 705 by 383 um, doc/pumpcore_layout.png) and passes its own sign-off (`signoff run signoff/pumpcore.toml`: DRC in Magic and the kit's KLayout deck, LVS with netgen, Magic's extraction, its held-VPUMP row at three corners, and a planted missing well tie caught by LVS). The benches of the whole circuit still simulate the schematic core. With the core's wells brought out as ports, sign-off can simulate the extraction. That whole run, made on the previous circuit, missed the efficiency row at 3.6 V (18.92 % at tt), so it is not on the main line. The present circuit's extracted core misses the efficiency row at 3.6 V as well. Both are listed, and the failures log gives the figures of the previous circuit's run.
 
-The clock-loss run outside CI (`make clockloss`, clock stopped 5 us at tt, 3.6 V, no load) no longer comes back cleanly: at -40 C the run stops 2 us after EN, just after the release, with a timestep too small at a driver's first inverter while VPUMP rises to 2.26 V, and at 125 C the return overshoots to -5.485 V and an internal node of the clock generator's phase stack (kb2, left floating while GO is low) is kicked to 6.05 V, a gate voltage of 6.14 V, as RUN falls. Both are listed and not yet analysed. The 0.9 us clock gap, which the clock-gap row covers, is met at every corner.
+The clock-loss run outside CI (`make clockloss`, clock stopped 5 us at tt, 3.6 V, no load) does not come back cleanly. The clock returns 3 us after RUN fell, sooner than the 10 us that a restart needs, so the return overshoots to -5.144 V at -40 C and -5.222 V at 125 C. As RUN falls, an internal node of the clock generator's phase stack (kb2, left floating while GO is low) is kicked above VDD, and the NMOS below it sees 6.69 V (-40 C) and 6.13 V (125 C) of gate voltage. Both are listed, and the second is not yet analysed. The 0.9 us clock gap, which the clock-gap row covers, is met at every corner.
 
 In a fresh clone with an empty HOME, `.ci/run` on the commit before the last fault change took 2,492 s for `make check` on 8 cores, with `make corners`, `make clockloss`, `make model-records` and `make tran-extracted` sharing the machine. The pump core's own sign-off passed (SIGNOFF PASS). For negpump the spec rows took 1,838 s (34 of 35 met, junctions_reversed open) and the planted faults 554 s, and that run failed on the faults: the divider fault and the logic fault were caught, but the pass-device fault was not (listed). The amplifier's pair-length fault was then added on the trip-point row, and the pass-device fault listed. A `signoff run --only faults` on the final commit was ended by its own 25-minute time-out before its verdict; the faulted offset runs it left show the pair-length fault failing the trip-point row at every corner (93.6, 124.6 and 144.0 mV against 30 mV). The whole CI was not run again on the final commit.
 
@@ -69,6 +72,7 @@ In a fresh clone with an empty HOME, `.ci/run` on the commit before the last fau
     make corners         # outside CI: slow and hot, fast and cold, passives against transistors
     make entoggle        # outside CI: EN toggled every 20 us at 3.6 V
     make clockloss       # outside CI: clock stopped 5 us with EN high, 3.6 V, -40 and 125 C
+    make powerup         # outside CI: VDD ramped from 0 with EN low, tt and ss at 3.6 V, 0 and 50 uA
     make model-records   # outside CI: 2 ms of random EN and a slow VDD ramp on the model
     make wells           # outside CI: p-well forward bias of the pump core against a steady pump current
     make plots           # outside CI: the datasheet's plots from runs under build/plots (needs matplotlib, which it installs)
@@ -81,7 +85,7 @@ The project needs the `signoff` tool on the PATH, with ngspice 45, xschem, Magic
 |---|---|
 | xschem/ | leaf cells: lvlshift, clkgen, driver, stage, passdev, erroramp, divider, pulldown |
 | spice/ | pumpcore (three drivers and three stages) and negpump, the top level |
-| benches/ | tran, linestep, clockgap, loadstep, offset, loop, clockloss, entoggle, pumpcore and wells decks; stress.py and loop_margin.py read their results |
+| benches/ | tran, restart, linestep, clockgap, loadstep, offset, loop, clockloss, entoggle, powerup, pumpcore and wells decks; stress.py and loop_margin.py read their results |
 | benches/blocks/ | one bench for each leaf cell, run with `ngspice -b` from the project's root |
 | layout/ | the Magic script that draws the pump core, its LVS reference, extraction and picture |
 | model/ | the real-number model and the bench that characterises it |

@@ -106,4 +106,4 @@ The folded amplifier and the 150 pF on chip moved the crossover down from 220 to
 Mismatch
 --------
 
-The offset bench (40 samples at tt, amplifier, divider and pass device at DC) gives 28.0 mV at worst (sample 20) in the signoff run, against the plan's 50 mV budget and the specification's 150 mV. The folded amplifier's input pair is 10/10 (100 um2 a device). Without mismatch the trip point sits 2.4 mV (ss_cold) to 3.4 mV (ff_hot) from -5.0 V.
+The offset bench (40 samples at tt, amplifier, divider and pass device at DC) gives 28.5 mV at worst (sample 25) in the signoff run, against the plan's 50 mV budget and the specification's 150 mV. The folded amplifier's input pair is 10/10 (100 um2 a device). Without mismatch the trip point sits 2.4 mV (ss_cold) to 3.4 mV (ff_hot) from -5.0 V.

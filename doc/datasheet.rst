@@ -126,19 +126,19 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
    * - Output error, 0 to 50 uA, 2.5 to 3.6 V
      - 150 mV
      - 6.2 mV
-     - 13.0 mV (tt, 2.5 V, no load)
+     - 12.9 mV (tt, 2.5 V, no load)
      - schematic
      - signoff run
    * - Offset of amplifier and divider, 40 samples
      - 150 mV
      - 
-     - 28.0 mV (sample 20)
+     - 28.5 mV (sample 25)
      - schematic
      - signoff run
    * - Error and offset together (goal)
      - 150 mV
      - 
-     - 41.0 mV
+     - 41.4 mV
      - schematic
      - signoff run
    * - Trip point without mismatch (own budget)
@@ -150,7 +150,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
    * - Ripple, 50 uA
      - 25 mV, stretch 10 mV
      - 5.1 mV
-     - 13.5 mV (ff_hot, 2.5 V)
+     - 13.4 mV (ff_hot, 2.5 V)
      - schematic
      - signoff run
    * - Ripple, 50 uA
@@ -191,20 +191,20 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - signoff run
    * - Line step, 0.3 V in 1 us and back, 50 uA
      - 150 mV
-     - 22.9 mV (3.3 to 3.6 V)
-     - 26.7 mV (ss_cold, 2.5 to 2.8 V)
+     - 23.0 mV (3.3 to 3.6 V)
+     - 26.9 mV (ss_cold, 2.5 to 2.8 V)
      - schematic
      - signoff run
    * - Clock gap of 0.9 us with EN high, 50 uA
      - 150 mV
      - 128.2 mV
-     - 141.5 mV (ss_cold)
+     - 141.6 mV (ss_cold)
      - schematic
      - signoff run
    * - Loop phase margin, 0 and 50 uA
      - at least 45 deg
-     - 80.8 deg at 227 kHz, 77.2 deg at 287 kHz
-     - 69.8 deg (ss_cold, 50 uA)
+     - 80.85 deg at 227 kHz, 77.20 deg at 287 kHz
+     - 69.95 deg (ss_cold, 50 uA)
      - schematic
      - signoff run
    * - Efficiency, 50 uA, 2.5 to 3.6 V
@@ -240,7 +240,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
    * - Gate voltage in every mode, EN low at least 10 us before each rise: start-up and disable at 2.5 and 3.6 V, line step, clock gap
      - 5.5 V
      - 5.09 V
-     - 5.26 V (ss_cold, clock gap)
+     - 5.24 V (ss_cold, clock gap)
      - schematic
      - signoff run
    * - Drain and junction voltage, 3.6 V, -40 and 125 C
@@ -288,7 +288,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
    * - Restart after EN low 10 us: gate voltage
      - 5.5 V
      - 5.04 V (3.6 V, 125 C)
-     - 5.26 V (ss, 2.5 V, 125 C); 5.15 V at 3.6 V
+     - 5.27 V (ss, 2.5 V, 125 C); 5.15 V at 3.6 V
      - schematic
      - signoff run
    * - Restart after EN low 420 ns, 3.6 V, no load, below the minimum: most negative output and gate voltage
@@ -299,8 +299,8 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - signoff run
    * - Junction forward bias
      - 0.2 V
-     - 0.72 V
-     - 0.89 V (ff_hot, -40 C, 3.6 V)
+     - 0.73 V
+     - 0.88 V (ff_hot, -40 C, 3.6 V)
      - schematic
      - signoff run
    * - Junction forward bias, 3.3 V
@@ -311,8 +311,8 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - make tran-extracted
    * - Model against transistors, 50 uA
      - 50 mV
-     - 3.4 mV
-     - 0.8 mV at ss_cold
+     - 3.5 mV
+     - 0.9 mV at ss_cold
      - model and schematic
      - signoff run
    * - Model alone, 50 uA
@@ -346,7 +346,7 @@ The typical column is at tt, 3.3 V, 27 C and 50 uA unless it names another point
      - flow
      - signoff run
 
-Two figures are missed: the junction forward bias, and the efficiency at 3.6 V with the pump core drawn and extracted, which is below 20 % although the schematic meets it. The forward bias stays within 0.10 V in regulation but reaches 0.56 to 0.89 V at the release of the pump, in the first large transfers and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
+Two figures are missed: the junction forward bias, and the efficiency at 3.6 V with the pump core drawn and extracted, which is below 20 % although the schematic meets it. The forward bias stays within 0.10 V in regulation but reaches 0.56 to 0.88 V at the release of the pump, in the first large transfers and in the disable, on the stage wells and the drivers' gate-restore devices. The forward bias follows the pump current, because each transfer takes the flying node below the stage output by the current times 1.67 kOhm before the well's select device conducts. ``make wells`` shows it on the pump core at a held VPUMP of 1.85 V (tt, 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +372,7 @@ Two figures are missed: the junction forward bias, and the efficiency at 3.6 V w
 
 From the release until VOUT passes about -4 V the pump draws close to 1 mA, because the drivers need VPUMP of at least about 1.5 V to switch while the output starts at 0 V, so the start-up does not stay within 0.2 V with the present drivers and well selects. The design failures log gives the analysis and the attempts.
 
-With EN low for at least 10 us before it rises, the soft-start ramp keeps every start-up and restart at the specification's corners inside -5.15 V (at most -5.062 V in the tran bench, ss_cold, 2.5 V, no load), so the stage-1 idle ties see at most 5.24 V gate to drain in the tran bench at 2.5 V. The restart bench runs ss at 125 C as well, and there, at 2.5 V with no load, the first start reaches -5.186 V and the restart -5.184 V (listed). The clock gap has the least room of the new rows: the output drifts by the load current over 350 pF while the clock is stopped, 141.5 mV at ss_cold against 150 mV. The clock-loss run outside CI is open (see the README and the pending list).
+With EN low for at least 10 us before it rises, the soft-start ramp keeps every start-up and restart at the specification's corners inside -5.15 V (at most -5.062 V in the tran bench, ss_cold, 2.5 V, no load), so the stage-1 idle ties see at most 5.23 V gate to drain in the tran bench at 2.5 V. The restart bench runs ss at 125 C as well, and there, at 2.5 V with no load, the first start reaches -5.186 V and the restart -5.184 V (listed). The clock gap has the least room of the new rows: the output drifts by the load current over 350 pF while the clock is stopped, 141.6 mV at ss_cold against 150 mV. The clock-loss run outside CI is open (see the README and the pending list).
 
 Typical performance
 -------------------

@@ -255,12 +255,12 @@ The circuit of the previous section was read as netlists and run at cases that n
      - A 0.3 V step on VDD moves VOUT by 140 to 200 mV, because PG is referred to GND.
      - serious
      - the amplifier's input pair is folded so that its Miller-wrapped output driver is a PMOS at VDD
-     - row line_step: 26.7 mV at worst (ss_cold), 22.9 mV at tt, 19.9 mV at ff_hot; loop block bench: 37 to 46 mV (was 184 to 241 mV)
+     - row line_step: 26.9 mV at worst (ss_cold), 23.0 mV at tt, 20.1 mV at ff_hot; loop block bench: 37 to 46 mV (was 184 to 241 mV)
    * - MR-3
      - The 2.5 V start-up overshoots to -5.25 V (tt) and -5.36 V (ss_cold), and a stage-1 idle tie sees 5.58 V.
      - serious
      - the soft start ramps SS, the amplifier's reference, from just below FB to GND at a constant current and ends in an exponential of about 1.5 us (doc/failures.rst)
-     - rows startup_peak and rating_all_modes: most negative start-up output -5.062 V (ss_cold, 2.5 V, no load), was -5.36 V; gate voltage in every mode 5.26 V at most
+     - rows startup_peak and rating_all_modes: most negative start-up output -5.062 V (ss_cold, 2.5 V, no load), was -5.36 V; gate voltage in every mode 5.24 V at most
    * - MR-4
      - The pulldown releases the pump on an NMOS threshold, 1.2 to 1.7 V over the corners.
      - serious
@@ -305,7 +305,7 @@ The circuit of the previous section was read as netlists and run at cases that n
      - An NMOS output driver referred to GND holds PG still while VDD moves.
      - serious
      - folded input pair, PMOS driver at VDD (MR-2); its slew up is 0.34 to 0.67 V/us at ss_cold and tt against the 1 V/us asked (listed)
-     - rows line_step and loop_phase_margin: loop margin 69.8 deg at worst (ss_cold, 50 uA), crossover 194 to 291 kHz
+     - rows line_step and loop_phase_margin: loop margin 69.95 deg at worst (ss_cold, 50 uA), crossover 194 to 291 kHz
    * - RV-2
      - An RC soft start of 3 us asks more of VPUMP at ss_cold and 2.5 V than the pass device gives.
      - serious
@@ -315,7 +315,7 @@ The circuit of the previous section was read as netlists and run at cases that n
      - A clock gap shorter than the timer winds the loop up, kicks HOLD and drives a gate to 5.8 V; at ss_cold the timer ends RUN inside a 0.9 us gap.
      - serious
      - a missing-edge detector raises GAP about 200 ns after the last edge and holds the pass device's gate at VDD until the next edge, without forcing the amplifier's output; the clock-loss timer is drained only while GAP is up, so RUN falls 1.4 to 2.7 us after the last edge; GO latched; 150 pF on chip
-     - rows clock_gap and rating_clock_gap: 141.5 mV at worst (ss_cold), gate voltage 5.26 V; clkgen block bench: GAP after 183 to 231 ns at five corners, RUN high through a 0.9 us gap at each
+     - rows clock_gap and rating_clock_gap: 141.6 mV at worst (ss_cold), gate voltage 5.24 V; clkgen block bench: GAP after 183 to 231 ns at five corners, RUN high through a 0.9 us gap at each
    * - RV-4
      - The overhead budget of 130 uA was not reachable as itemised.
      - moderate
@@ -325,4 +325,4 @@ The circuit of the previous section was read as netlists and run at cases that n
      - The select pair's dead band, not a shared rail, is the cause of the forward bias.
      - serious
      - open; the ride MIMs come with the redrawn core
-     - row junctions_reversed: 0.89 V at worst (ff_hot, -40 C, 3.6 V)
+     - row junctions_reversed: 0.88 V at worst (ff_hot, -40 C, 3.6 V)

@@ -83,23 +83,23 @@ The loop bench injects six tones from 50 to 500 kHz between the rail and the div
      - Crossover (kHz)
      - Phase margin (deg)
    * - tt, no load
-     - 226.9
-     - 80.8
+     - 227.1
+     - 80.85
    * - tt, 50 uA
-     - 287.0
-     - 77.2
+     - 287.1
+     - 77.20
    * - ss_cold, no load
-     - 193.8
-     - 71.7
+     - 194.0
+     - 71.84
    * - ss_cold, 50 uA
-     - 231.4
-     - 69.8
+     - 230.7
+     - 69.95
    * - ff_hot, no load
-     - 221.9
-     - 88.7
+     - 222.0
+     - 88.65
    * - ff_hot, 50 uA
-     - 290.9
-     - 82.4
+     - 291.2
+     - 82.33
 
 The folded amplifier and the 150 pF on chip moved the crossover down from 220 to 480 kHz to 190 to 290 kHz, well inside the tone grid.
 
